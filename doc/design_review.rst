@@ -1,0 +1,199 @@
+Design review
+=============
+
+The first table lists the findings of the design review of the plan, with the fix the
+plan took and the test or run that covers each. A row is closed when the named test or
+run exists and passes in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 32 27 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - The canceler summed VbA and VbB with the same sign, while the process-nulling
+       solve needs weights of opposite sign. With the probe's two copies (12 C and 34 C of
+       ss to ff shift per unit slope), a same-sign sum leaves 17.7 C of shift, more than
+       the 15.5 C trim range.
+     - The weights are signed. The canceler is a difference stage, or one buffer
+       inverts, and the sizing script writes signed gains.
+     - The canceler's chain test, which checks ``dVOUT/dVA`` and ``dVOUT/dVB`` of the
+       schematic against ``design/sizing.toml`` in sign and magnitude. It is not built
+       yet and comes with the canceler.
+   * - 2
+     - high
+     - The Vth of the native follower moves 28.5 mV at ss and ff and 60.6 mV at sf and
+       fs (W 4 um), and its mismatch sigma is 5.5 mV at W 4 um, L 0.6 um. Open loop,
+       either one fills the trim range once multiplied by the canceler's gain on VbREF,
+       and its V_GS drifts by about -0.85 mV/C.
+     - The bottom of the string sits on a diode-connected native replica of the same
+       size, fed by a matched current. Follower and replica are sized from the mismatch
+       table, and a closed loop is the fallback.
+     - The trimref bench, which prints VbREF minus the ideal tap at every corner and over
+       40 mismatch samples, compared by hand with the model's ``delvto``. It is not built
+       yet and comes with the trim reference.
+   * - 3
+     - high
+     - Buffers referenced to VCM could have no gain, because VA and VB sit near 0.9 V at
+       27 C and the outputs must stay below 1.0 V. Their resistors also drew current from
+       the VCM divider and moved VCM by about 150 mV at the budgeted current.
+     - VCM is an unloaded gate bias and every resistor returns into a driven node. A
+       signal plan gives a window for every node and every op-amp input.
+     - The ``op`` bench at the five corners and at -40, 27 and 125 C, with a test that
+       holds every node in its window and every op-amp input difference below 1 mV. It
+       is not built yet and comes with the op bench on the top-level schematic.
+   * - 4
+     - high
+     - The offset budget assumed 0.3 mV from 100 um2 of input pair. The kit's constants
+       (5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt) give 0.77 and
+       1.54 mV, and MN3 at W/L = 1/2 alone gives about 10 C of 3-sigma offset, beyond the
+       trim window.
+     - The offset table and the area budget are rebuilt from the kit's constants. Area is
+       the binding budget.
+     - The 40-sample mismatch runs of each calibrated cell and of the op-amp, compared by
+       hand with ``sqrt(2) A / sqrt(W L)``. They are not built yet and come with the
+       calibrated cells and the op-amp.
+   * - 5
+     - high
+     - Resistor-ratio mismatch moves the slope, which a one-point trim cannot correct.
+       With 500 kOhm at W 0.35 um (0.91 % sigma) the slope error sigma is about 1.8 %,
+       and the mean plus 3 sigma of the trimmed error reaches about 4.5 C.
+     - Unit resistors of about 70 um2 of body (0.55 %) are placed in arrays, and the
+       error budget carries a resistor-ratio line.
+     - The spread of ``trim.slope_mv_per_c`` over 40 samples, compared by hand with
+       1.92 sigma_R, and a ratio row on the resistor array primitive. They are not built
+       yet and come with the resistor array and the trim bench.
+   * - 6
+     - high
+     - CI was planned for 45 minutes on 8 cores against a 2-hour limit. The
+       specification allows 60 minutes, and a 2-core machine would take about 3 hours.
+     - CI takes under 25 minutes on 8 cores and under 60 on 2, counted in ngspice runs
+       and extractions. Studies stay out of CI.
+     - ``.ci/run``, which prints the minutes each stage took. The 60-minute bound is the
+       CI's own limit. No timing on 2 cores has been measured yet.
+   * - 7
+     - medium
+     - The readout constants were fitted once and never checked. A canceler resistor
+       retuned by 3 % would leave S stale and add about 3 C at 125 C at every corner,
+       and a stale design LSB could pass the reach row falsely.
+     - A test refits the constants and compares them with ``design/readout.toml``.
+       ``code_ideal`` is read from the simulated code sweep, not from the design LSB.
+     - The readout refit test, which must fail on a copy with one canceler resistor
+       changed by 3 %. It is not built yet and comes with the readout fit.
+   * - 8
+     - medium
+     - A ``carry`` deck that includes the schematic gets the extracted cell instead,
+       because signoff replaces a deck's own copies of cells, so the schematic is never
+       simulated. Signoff's LVS does not compare resistor bodies either, so a gain
+       resistor drawn too long passes LVS.
+     - ``carry`` is a command bench with two separate ngspice runs that prints both probe
+       voltages. ``javrin.reslength`` compares each drawn res_xhigh_po body with the
+       netlist.
+     - The carry bench, whose two probe voltages must differ on a clean copy, and the
+       reslength check, which must fail on the ``long_gain_resistor`` fault. They are not
+       built yet and come with the carry bench, the reslength check and the faults.
+   * - 9
+     - medium
+     - A short across one of the 31 string segments leaves the largest step unchanged,
+       so ``trim_step`` cannot catch it. A row that checks only the sign of a step sees
+       solver noise at a zero step, and a negative S made every step negative, which
+       signoff reads as a miss.
+     - ``trim.step_min_c`` has a fixed floor of 0.1 C and is locked. Steps use the
+       magnitude of S.
+     - Tests of the step routine with a zero step, a 1e-9 V step and a negative S, and
+       the ``shorted_trim_taps`` fault, which must fail ``spec:trim_step_min``. They are
+       not built yet and come with ``javrin/trim.py`` and the trim reference.
+   * - 10
+     - medium
+     - A trim bench that runs ngspice twice could pick the code on one mismatch sample
+       and measure another.
+     - Both passes use one ``$SIGNOFF_HEADER``. Pass 2 repeats the probe point and fails
+       the run if it differs.
+     - A test of the trim bench's probe check that feeds it two different probe values.
+       It is not built yet and comes with the trim bench.
+   * - 11
+     - low
+     - Three cases.
+
+       a. The project's own ngspice runs would not set ``ngbehavior=hsa``, so
+          multi-finger devices would be binned by total W.
+       b. xschem writes absolute paths into netlists, which breaks ``[[rebuilt]]`` on
+          another checkout.
+       c. If zeta2 < 2, the fault that narrows MP4 until zeta2 nears 2 cannot be built
+          as worded.
+     - a. ``javrin/spice.py`` writes the same ``.spiceinit`` as signoff.
+       b. Netlists are normalised.
+       c. The sizing study decides how the fault is built and records it.
+     - a. ``tests/test_spice.py::test_multi_finger_needs_hsa``, which compares a
+          multi-finger device with four one-finger devices, and runs the same deck
+          without the setting.
+       b. The ``[[rebuilt]]`` entry in ``signoff/primitives.toml``, which compares the
+          committed netlists with a fresh xschem run on the CI's clone in another folder.
+       c. Not covered yet. It is left to the sizing study.
+
+Second review
+-------------
+
+A second reading of the plan found the cases below. Nothing was simulated for them, and
+every part they concern is not built yet. Each case stands in ``signoff/pending`` under
+its key until the part that carries its rule is built and the row is closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 36 22
+
+   * - Case
+     - Status
+     - Rule for the part
+     - Tracked in ``signoff/pending``
+   * - Each ``tsens_buffer`` returns a gain resistor to REF, but no cell drives a node
+       near its cell's 27 C level (VCM may take no resistor return, and VbREF moves with
+       the trim code). The area items come to 29965 um2 with the 30 % added, so one
+       more op-amp (5200 um2) breaks the 30000 um2 limit.
+     - not built yet
+     - Every buffer resistor returns into a node that a named cell drives, and that
+       driver fits the area and current budgets. Unity-gain buffers without REF or
+       resistors, with all the gain in the canceler, meet this rule. Otherwise the
+       reference drivers are added and the area is planned again.
+     - ``unbuilt:case:buffer_reference``
+   * - With an nfet input pair and pfet loads the second-stage pfet gate sits near 0.7 V,
+       so the voltage on a MOS Miller capacitor passes through zero (from about +0.5 to
+       -0.3 V) as the output moves from 0.2 to 1.0 V, and an lvt MOS capacitor is in
+       depletion there. The phase-margin bench names no output level or temperature and
+       VOUT has no stated load, so an oscillating sensor would pass every DC row.
+     - not built yet
+     - The compensation capacitor is a metal capacitor. Phase margin is gated at outputs
+       of 0.20, 0.60 and 1.00 V and at -40, 27 and 125 C, with a stated maximum load on
+       VOUT. This gate will be a row of the project's own configuration when the op-amp
+       is built.
+     - ``unbuilt:case:miller_capacitor``
+   * - Process offset and mismatch may each use the whole trim range, but a chip has
+       both. At 0.5 C steps and a typical code of 16, an ss chip that needs code 3 and
+       carries 3 sigma of mismatch (7.6 codes) needs code -4.6, is clamped at 0 and keeps
+       2.3 C of error at 27 C. Mismatch is sampled only at tt, and the crossings run has
+       none.
+     - not built yet
+     - A project check holds ``code_ideal`` at ss and at ff, plus and minus the 3-sigma
+       spread of ``trim_reach_mc``, within 0 to 31.
+     - ``unbuilt:case:reach_with_mismatch``
+   * - At 2 uA each in W 100 um, L 0.9 um, the follower and its diode-connected native
+       replica work in weak inversion. At ff and 125 C the follower's V_GS goes negative,
+       which a replica with its source at VSS cannot follow, and each 10 mV of lost
+       tracking is about 7 C at VOUT.
+     - not built yet
+     - A closed-loop buffer drives VbREF in place of the follower and replica, and it is
+       budgeted in area and current.
+     - ``unbuilt:case:native_replica``
+   * - VCM and the trim string follow VDD. In square law VOUT = a VDD + b Vth for any
+       weights, and with a 4 mV/C slope and Vth drifting about -1 mV/C, a is +2 or -1,
+       so 60 mV of supply moves VOUT by 120 or 60 mV (30 or 15 C). This concerns the
+       stretch row ``supply_shift``, whose 1 C limit it misses more than ten times over.
+     - not built yet
+     - VCM and the string are fed from a reference that does not follow VDD, and that
+       reference is budgeted in area. The sizing study checks the supply sensitivity.
+     - ``unbuilt:case:supply_reference``

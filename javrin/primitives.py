@@ -1,0 +1,131 @@
+import argparse
+import sys
+from pathlib import Path
+
+from javrin import netlist, tech
+from javrin.devices import contacts
+from javrin.devices.mos import MosParams, mos
+from javrin.layout import Box, Drawing, new_drawing, new_layout, write_gds
+
+NETLISTS = Path("netlists")
+
+
+def device_params(subcircuit: netlist.Subcircuit, model: str) -> MosParams:
+    """The fingers of a test cell's one device and its dummies, as MosParams.
+
+    A schematic draws each finger as its own one-finger instance, because
+    the kit scales a corner's threshold shift by the instance's whole W: an
+    nf = 4 instance and the four fingers Magic extracts from its layout
+    differ by up to 30 % in current at ss and ff.
+    """
+    devices = subcircuit.devices(model)
+    if len(devices) != len(subcircuit.instances):
+        raise netlist.NetlistError(f"{subcircuit.name}: holds devices other than {model}")
+    for device in devices:
+        if device.number("nf") != 1:
+            raise netlist.NetlistError(f"{device.name}: nf = {device.params['nf']}; draw each "
+                                       f"finger as its own instance with nf=1")
+        if "m" in device.params and device.number("m") != 1:
+            raise netlist.NetlistError(f"{device.name}: m must be 1; repeat the instance")
+    fingers = [device for device in devices if not device.shorted]
+    dummies = [device for device in devices if device.shorted]
+    if not fingers:
+        raise netlist.NetlistError(f"{subcircuit.name}: no working {model}")
+    first = fingers[0]
+    size = (first.number("w"), first.number("l"))
+    for device in fingers + dummies:
+        if (device.number("w"), device.number("l")) != size:
+            raise netlist.NetlistError(f"{device.name}: every finger and dummy is "
+                                       f"{size[0]} x {size[1]} um")
+    for device in fingers:
+        if device.nets != first.nets:
+            raise netlist.NetlistError(f"{device.name}: fingers of one device share all four nets")
+    if len(dummies) % 2:
+        raise netlist.NetlistError(f"{subcircuit.name}: dummies come in pairs, one each end; "
+                                   f"found {len(dummies)}")
+    return MosParams(model, size[0], size[1], len(fingers), len(dummies) // 2)
+
+
+def mos_cell(layout, name: str, model: str) -> Drawing:
+    subcircuit = netlist.read(NETLISTS / f"{name}.spice", name)
+    drawing = mos(layout, name, device_params(subcircuit, model))
+    drawing.label_ports()
+    return drawing
+
+
+def via_stack_cell(layout, name: str) -> Drawing:
+    """An nfet with every terminal raised from li1 to met4 by a via stack."""
+    subcircuit = netlist.read(NETLISTS / f"{name}.spice", name)
+    params = device_params(subcircuit, "nfet_01v8_lvt")
+    device = mos(layout, f"{name}_device", params)
+    top = new_drawing(layout, name)
+    ports = top.place(device, 0.0, 0.0)
+    frame = device.bbox()
+    side = contacts.stack_footprint("li1", "met4")
+    gap = 0.5
+
+    def stack(port_name: str, x0: float, y0: float) -> Box:
+        box = Box(x0, y0, x0 + side, y0 + side)
+        drawn = contacts.via_stack(top, "li1", "met4", box)
+        top.port(port_name, "met4", drawn["met4"])
+        return box
+
+    # gate: met1 from the strap up to a stack above the device
+    gate = ports["G"][0].box
+    box = stack("G", gate.center[0] - side / 2, frame.y1 + gap)
+    top.rect("met1", box.x0, gate.y0, box.x1, box.y0 + side / 2)
+
+    # drain: met2 bus out to the right
+    drain = ports["D"][0].box
+    box = stack("D", frame.x1 + gap, drain.center[1] - side / 2)
+    top.rect("met2", drain.x0, drain.y0, box.x0 + side / 2, drain.y1)
+
+    # source: met1 rail out to the left, over the dummies' li1 only
+    source = ports["S"][0].box
+    box = stack("S", frame.x0 - gap - side, source.center[1] - side / 2)
+    top.rect("met1", box.x1 - side / 2, source.y0, source.x1, source.y1)
+
+    # body: li1 down from the tie into the bottom of its stack
+    body = ports["B"][0].box
+    box = stack("B", body.center[0] - side / 2, frame.y0 - gap - side)
+    top.rect("li1", box.x0, box.y1 - side / 2, box.x1, body.y1)
+
+    top.label_ports()
+    return top
+
+
+BUILDERS = {
+    "prim_nfet_01v8_lvt": lambda layout: mos_cell(layout, "prim_nfet_01v8_lvt", "nfet_01v8_lvt"),
+    "prim_pfet_01v8_lvt": lambda layout: mos_cell(layout, "prim_pfet_01v8_lvt", "pfet_01v8_lvt"),
+    "prim_via_stack": lambda layout: via_stack_cell(layout, "prim_via_stack"),
+}
+
+
+def build(name: str, output: Path) -> Path:
+    layout = new_layout()
+    drawing = BUILDERS[name](layout)
+    output.mkdir(parents=True, exist_ok=True)
+    path = output / f"{name}.gds"
+    write_gds(drawing, str(path))
+    return path
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m javrin.primitives")
+    parser.add_argument("output", help="folder for the GDS files")
+    parser.add_argument("cells", nargs="*", help=f"default: {' '.join(BUILDERS)}")
+    args = parser.parse_args(argv)
+    for name in args.cells or BUILDERS:
+        if name not in BUILDERS:
+            print(f"error: no primitive test cell {name}", file=sys.stderr)
+            return 2
+        try:
+            build(name, Path(args.output))
+        except (ValueError, OSError) as error:
+            print(f"error: {name}: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,182 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from javrin.devices.mos import FLAVOURS, MosParams, check
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+SECTIONS = CORNERS + tuple(f"{corner}_mm" for corner in CORNERS)
+
+# these match the sign-off runs. Without ngbehavior=hsa the kit bins a
+# multi-finger device by its total width instead of W/nf.
+SPICEINIT = (
+    "set num_threads=1",
+    "set ng_nomodcheck",
+    "set norefvalue",
+    "set numdgt=10",
+    "set ngbehavior=hsa",
+)
+
+SUPPLY = 1.8
+# a hung run is an error, never a result
+SAFETY_TIMEOUT = 900
+
+BUILD = Path(__file__).resolve().parents[1] / "build" / "spice"
+
+ERRORS = re.compile(
+    r"^\s*error\b|error:|could not find a valid modelname|timestep too small"
+    r"|simulation\(s\) aborted|unable to open|no such command|undefined parameter"
+    r"|too (few|many) parameters for subcircuit|^\s*\.?meas.*\bfailed!"
+    r"|is not available or has zero length",
+    re.IGNORECASE,
+)
+# name = value, with the "at= time" that a .meas result can carry
+VALUE = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S+)(?:\s+at\s*=\s*\S+)?\s*$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass
+class Result:
+    folder: Path
+    log: str
+    values: dict[str, float]
+
+
+def library() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set; it must name the folder holding sky130A")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise SpiceError(f"no SKY130 model library at {path}")
+    return path
+
+
+def new_folder() -> Path:
+    BUILD.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix="run-", dir=BUILD))
+
+
+def scan(log_path: Path, text: str) -> dict[str, float]:
+    values = {}
+    faults = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = VALUE.match(line)
+        if match:
+            name, field = match.groups()
+            try:
+                value = float(field)
+            except ValueError:
+                value = math.nan
+            if math.isfinite(value):
+                values[name] = value
+            else:
+                faults.append(f"{log_path}:{number}: bad value: {line.strip()}")
+        elif ERRORS.search(line):
+            faults.append(f"{log_path}:{number}: {line.strip()}")
+
+    # ngspice often spreads one fault over several lines, so report them all
+    if faults:
+        raise SpiceError("\n".join(faults))
+    return values
+
+
+def run(body: str, section: str = "tt", folder=None, temp: float = 27, seed: int | None = None,
+        includes=()) -> Result:
+    if section not in SECTIONS:
+        raise SpiceError(f"unknown model section {section!r}; known: {', '.join(SECTIONS)}")
+    if section.endswith("_mm") and seed is None:
+        raise SpiceError(f"section {section} draws mismatch at random, so it needs a seed")
+    if seed is not None and (not isinstance(seed, int) or isinstance(seed, bool)):
+        raise SpiceError(f"seed must be a whole number, got {seed!r}")
+    models = library()
+
+    # includes are made absolute because ngspice runs inside the run folder
+    lines = ["* javrin", f".lib {models} {section}", f".temp {temp}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".include {Path(include).resolve()}" for include in includes]
+    lines += [body.rstrip("\n"), ".end"]
+    return simulate("\n".join(lines) + "\n", folder)
+
+
+def simulate(deck_text: str, folder=None) -> Result:
+    """Run a whole deck, title to .end, in its own folder."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = new_folder() if folder is None else Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.spice"
+    deck.write_text(deck_text)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+
+    # simulate
+    log_path = folder / "deck.log"
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    try:
+        with open(log_path, "w") as log:
+            process = subprocess.run([ngspice, "-b", deck.name], cwd=folder, env=environment,
+                                     stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
+                                     timeout=SAFETY_TIMEOUT)
+    except FileNotFoundError as error:
+        raise SpiceError(f"cannot start ngspice: {error}") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{log_path}: ngspice still running after {SAFETY_TIMEOUT} s") from None
+
+    # check
+    text = log_path.read_text(errors="replace")
+    values = scan(log_path, text)
+    if process.returncode != 0:
+        last = text.strip().splitlines()[-1] if text.strip() else "(empty log)"
+        raise SpiceError(f"{log_path}: ngspice exited with {process.returncode}: {last}")
+    return Result(folder, text, values)
+
+
+def instance(name: str, params: MosParams, drain: str, gate: str, source: str, body: str) -> str:
+    return (f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__{params.model} "
+            f"L={params.l} W={params.total_width} nf={params.nf}")
+
+
+def drain_currents(biases, section: str = "tt", temp: float = 27, folder=None,
+                   seed: int | None = None) -> list[float]:
+    """Drain current magnitude in A of each (MosParams, vgs, vds), all in one run."""
+    netlist = []
+    measures = []
+    for index, (params, vgs, vds) in enumerate(biases):
+        check(params)
+        vgs, vds = float(vgs), float(vds)
+        gate, drain = f"g{index}", f"d{index}"
+        if FLAVOURS[params.model].channel == "n":
+            source = "0"
+            netlist += [f"Vg{index} {gate} 0 {vgs}", f"Vd{index} {drain} 0 {vds}"]
+        else:
+            source = f"s{index}"
+            netlist += [f"Vs{index} {source} 0 {SUPPLY}",
+                        f"Vg{index} {gate} 0 {SUPPLY - vgs}",
+                        f"Vd{index} {drain} 0 {SUPPLY - vds}"]
+        netlist.append(instance(f"M{index}", params, drain, gate, source, source))
+        measures += [f"let id{index} = abs(i(Vd{index}))", f"print id{index}"]
+
+    body = "\n".join(netlist + [".control", "op"] + measures + [".endc"])
+    result = run(body, section=section, folder=folder, temp=temp, seed=seed)
+    try:
+        return [result.values[f"id{index}"] for index in range(len(biases))]
+    except KeyError as missing:
+        raise SpiceError(f"{result.folder / 'deck.log'}: no value printed for {missing}") from None
+
+
+def operating_point(model: str, w: float, l: float, nf: int, vgs: float, vds: float,
+                    section: str = "tt", temp: float = 27, folder=None,
+                    seed: int | None = None) -> float:
+    params = MosParams(model, w, l, nf)
+    return drain_currents([(params, vgs, vds)], section=section, temp=temp, folder=folder,
+                          seed=seed)[0]

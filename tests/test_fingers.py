@@ -1,0 +1,54 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from javrin.devices.mos import MosParams
+from javrin.spice import drain_currents, run
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def finger_ratio(section: str) -> float:
+    """One nf=4 instance against four one-finger instances, W 1 um a finger."""
+    multi, single = drain_currents([(MosParams("nfet_01v8_lvt", 1.0, 0.15, 4), 0.6, 0.6),
+                                    (MosParams("nfet_01v8_lvt", 1.0, 0.15, 1), 0.6, 0.6)],
+                                   section=section)
+    return multi / (4 * single)
+
+
+def test_fingers_agree_at_tt():
+    assert finger_ratio("tt") == pytest.approx(1.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("section, low, high", [("ss", 1.2, 1.4), ("ff", 0.75, 0.9)])
+def test_kit_corner_shift_follows_instance_width(section, low, high):
+    # the reason schematics draw one instance a finger
+    ratio = finger_ratio(section)
+    assert low < ratio < high, f"{section}: nf=4 over four fingers = {ratio:.4f}"
+
+
+def test_schematic_current_matches_signoff():
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    command = ["signoff", "sim", "signoff/primitives.toml", "nfet_current", "--corner", "ss",
+               "--schematic"]
+    # the bench runs python3 from PATH, which must be this interpreter
+    path = f"{Path(sys.executable).parent}{os.pathsep}{os.environ['PATH']}"
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, PATH=path))
+    match = re.search(r"id_schematic_ua=([-+0-9.eE]+)", done.stdout)
+    assert done.returncode == 0 and match, done.stdout + done.stderr
+    through_signoff = float(match.group(1))
+
+    body = "\n".join([
+        f".include {ROOT / 'netlists/prim_nfet_01v8_lvt.spice'}",
+        "Vg g 0 0.6", "Vd d 0 0.6", "Vs s 0 0", "Vb b 0 0",
+        "Xdut d g s b prim_nfet_01v8_lvt",
+        ".control", "op", "let id_ua = abs(i(Vd)) * 1e6", "print id_ua", ".endc",
+    ])
+    through_javrin = run(body, section="ss").values["id_ua"]
+    assert through_javrin == pytest.approx(through_signoff, rel=1e-3)

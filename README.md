@@ -1,0 +1,66 @@
+# javrin
+
+javrin is a layout library for SKY130 analog blocks, written in Python on
+`klayout.db`, and the blocks drawn with it. Its generators draw the kit's devices
+from their parameters (the kit's own KLayout PCells are not used), and every
+layout is built from the xschem schematic that holds its sizes. The first block is
+a threshold-voltage temperature sensor at 1.2 V with a 5-bit trim, after *Analysis
+of Calibrated On-Chip Temperature Sensor With Process Compensation for HV Chips*
+(Wang, Lu and Tsai).
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds the netlists from `xschem/` and the layouts, then runs `signoff run` on `signoff/primitives.toml` and `signoff/tsens.toml` |
+| `make test` | builds everything from source, runs pytest and both sign-off runs whole, prints `signoff/pending` and the minutes of each stage, and ends with `N passed, N failed` |
+
+`make` creates a virtual environment in `build/venv` from `python3` (with its site
+packages, for `klayout` and `numpy`) and installs javrin there with pytest.
+`.ci/run` checks the tools, installs the Debian packages it needs and runs
+`make test`; it passes with an empty HOME.
+
+After a schematic changes, `make update-netlists` copies the fresh netlists into
+`netlists/`, which the layouts read. The `[[rebuilt]]` entry of
+`signoff/primitives.toml` fails while the committed netlists differ from a fresh
+xschem run.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction, the specification, the lock and the faults. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on `signoff/pending`. |
+| xschem | schematics, netlisted with the kit's `xschemrc` |
+| ngspice 45 | every simulation, one thread a run |
+| Magic, netgen, KLayout | called by `signoff` |
+| Python 3.11 with `klayout` and `numpy` | the generators and the project's own benches |
+
+The kit is found through `$PDK_ROOT` (`sky130A`).
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `javrin/tech.py` | layers by GDS number, and the rules the generators draw to under the kit's rule names |
+| `javrin/devices/` | contact arrays and via stacks (`contacts.py`), nfet_01v8_lvt and pfet_01v8_lvt with fingers, dummies and a body tie (`mos.py`) |
+| `javrin/netlist.py`, `javrin/schematics.py` | reading sizes from netlists, and netlisting schematics |
+| `javrin/primitives.py` | the primitive test cells, each built from its netlist |
+| `javrin/spice.py` | the project's own ngspice runs |
+| `xschem/`, `netlists/` | schematics, and their netlists as xschem writes them (generated, committed) |
+| `benches/` | benches that `signoff` runs |
+| `signoff/` | the sign-off configurations, the locked limits' copy and the pending list |
+| `doc/` | the design review table |
+
+A schematic draws each transistor finger as its own one-finger instance, repeated,
+with no `m=` and no `nf` above 1. The kit scales a corner's threshold shift by the
+instance's whole W, so an `nf=4` instance and the four fingers extracted from its
+layout differ in current by about 30 % at ss and 19 % at ff (W 1 um a finger,
+L 0.15 um, 0.6 V gate and drain; measured with `javrin.spice.drain_currents`). The
+layout scripts join the parallel one-finger instances of a device into its fingers.
+
+## Status
+
+The primitive test cells for nfet_01v8_lvt, pfet_01v8_lvt and a li1-to-met4 via
+stack are signed off in `signoff/primitives.toml`. The sensor is not built yet.
+`signoff/pending` lists every row, cell, primitive and fault not built or not met,
+and `signoff run signoff/tsens.toml` ends `SIGNOFF OPEN` until the list is empty.
