@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlists/%.spice,$(SCHEMATICS))
-PRIMITIVES := prim_nfet_01v8_lvt prim_pfet_01v8_lvt prim_via_stack
+PRIMITIVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/prim_*.sch))
 LAYOUTS := $(patsubst %,build/gds/%.gds,$(PRIMITIVES))
 JAVRIN := $(wildcard javrin/*.py javrin/*/*.py)
 

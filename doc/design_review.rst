@@ -129,12 +129,41 @@ run exists and passes in CI.
      - a. ``javrin/spice.py`` writes the same ``.spiceinit`` as signoff.
        b. Netlists are normalised.
        c. The sizing study decides how the fault is built and records it.
-     - a. ``tests/test_spice.py::test_multi_finger_needs_hsa``, which compares a
-          multi-finger device with four one-finger devices, and runs the same deck
-          without the setting.
+     - a. ``tests/test_spice.py::test_fingers_bin_by_finger_width``, which compares a
+          four-finger device with four one-finger devices at tt (equal within 1 %), and
+          runs the same deck without the setting (8.5 % lower).
        b. The ``[[rebuilt]]`` entry in ``signoff/primitives.toml``, which compares the
           committed netlists with a fresh xschem run on the CI's clone in another folder.
        c. Not covered yet. It is left to the sizing study.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 32 27 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 12
+     - high
+     - The kit scales a corner's threshold shift (``delvto``) by the instance's W,
+       which is the total width of all its fingers, while Magic extracts each finger as
+       a device of its own. An ``nf=4`` schematic instance of W 1 um a finger, L 0.15 um,
+       at 0.6 V gate and drain carries 30 % more current at ss and 19 % less at ff than
+       the four fingers of its layout, although the two agree at tt. The
+       ``nfet_current`` row of ``signoff/primitives.toml`` failed at 23.7 % (ff) on such
+       a schematic.
+     - Schematics draw each finger as its own one-finger instance, repeated, and
+       ``javrin.primitives.device_params`` joins parallel one-finger instances into the
+       fingers of one device and refuses ``nf`` above 1.
+     - ``tests/test_fingers.py`` (the kit's behaviour at ss and ff, and agreement at tt),
+       the ``nfet_current``, ``pfet_current`` and ``stack_current`` rows of
+       ``signoff/primitives.toml`` at tt, ss and ff, and the ``nf`` refusal in
+       ``tests/test_primitives.py``.
 
 Second review
 -------------

@@ -40,6 +40,11 @@ def device_params(subcircuit: netlist.Subcircuit, model: str) -> MosParams:
     for device in fingers:
         if device.nets != first.nets:
             raise netlist.NetlistError(f"{device.name}: fingers of one device share all four nets")
+    body = first.nets[3]
+    for device in dummies:
+        if device.nets[0] != body:
+            raise netlist.NetlistError(f"{device.name}: a dummy sits on the body net {body}, "
+                                       f"not on {device.nets[0]}")
     if len(dummies) % 2:
         raise netlist.NetlistError(f"{subcircuit.name}: dummies come in pairs, one each end; "
                                    f"found {len(dummies)}")
@@ -94,9 +99,18 @@ def via_stack_cell(layout, name: str) -> Drawing:
     return top
 
 
+MOS_CELLS = {
+    "prim_nfet_01v8_lvt": "nfet_01v8_lvt",
+    "prim_nfet_01v8_lvt_min": "nfet_01v8_lvt",
+    "prim_nfet_01v8_lvt_max": "nfet_01v8_lvt",
+    "prim_pfet_01v8_lvt": "pfet_01v8_lvt",
+    "prim_pfet_01v8_lvt_min": "pfet_01v8_lvt",
+    "prim_pfet_01v8_lvt_max": "pfet_01v8_lvt",
+}
+
 BUILDERS = {
-    "prim_nfet_01v8_lvt": lambda layout: mos_cell(layout, "prim_nfet_01v8_lvt", "nfet_01v8_lvt"),
-    "prim_pfet_01v8_lvt": lambda layout: mos_cell(layout, "prim_pfet_01v8_lvt", "pfet_01v8_lvt"),
+    **{name: (lambda layout, name=name, model=model: mos_cell(layout, name, model))
+       for name, model in MOS_CELLS.items()},
     "prim_via_stack": lambda layout: via_stack_cell(layout, "prim_via_stack"),
 }
 

@@ -43,8 +43,12 @@ def netlist(schematic: Path, output: Path) -> Path:
         text = written.read_text()
     if f".subckt {cell} " not in text:
         raise XschemError(f"xschem wrote no .subckt {cell} for {schematic}")
+    # xschem writes a comment in place of an instance whose symbol it cannot find
+    missing = [line.strip() for line in text.splitlines() if "IS MISSING" in line]
+    if missing:
+        raise XschemError(f"{schematic}: symbol not found: {missing[0]}")
     try:
-        text = normalise(text, schematic.as_posix())
+        text = normalise(text, Path(os.path.relpath(schematic.resolve())).as_posix())
     except NetlistError as error:
         raise XschemError(str(error)) from None
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -8,13 +8,14 @@ EPSILON = 1e-6
 
 def cut_positions(start: float, stop: float, size: float, space: float) -> list[float]:
     """Lower edges of as many cuts as fit between start and stop, centred on the grid."""
+    start = math.ceil(start / tech.GRID - EPSILON) * tech.GRID
+    stop = math.floor(stop / tech.GRID + EPSILON) * tech.GRID
     span = stop - start
     if span < size - EPSILON:
         return []
     count = int(math.floor((span - size) / (size + space) + EPSILON)) + 1
     used = count * size + (count - 1) * space
-    first = start + (span - used) / 2
-    first = math.floor(first / tech.GRID + EPSILON) * tech.GRID
+    first = start + math.floor((span - used) / 2 / tech.GRID + EPSILON) * tech.GRID
     return [round(first + index * (size + space), 4) for index in range(count)]
 
 
@@ -83,7 +84,7 @@ def via_stack(drawing: Drawing, bottom: str, top: str, box: Box) -> dict[str, Bo
 
 
 def stack_footprint(bottom: str, top: str) -> float:
-    """Side of the smallest square box that via_stack accepts between two metals."""
+    """Side of the smallest square in which via_stack draws nothing outside the box."""
     low = tech.METALS.index(bottom)
     high = tech.METALS.index(top)
     side = 0.0

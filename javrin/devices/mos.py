@@ -1,4 +1,5 @@
 import math
+import numbers
 from dataclasses import dataclass
 
 from javrin import tech
@@ -41,6 +42,7 @@ TIE_GAP = 0.30
 ISLAND_GAP = 0.30
 # a finger's far edge must stay within 15 um of the tie (Magic's LU.2 and LU.3)
 FINGER_MAX = 10.0
+NF_MAX = 400
 MIN_RUN = 0.40
 
 
@@ -67,16 +69,19 @@ class SizeError(ValueError):
 
 def check(params: MosParams) -> MosParams:
     """Refuse a request that has no model bin or makes no sense."""
-    if params.model not in FLAVOURS:
+    if not isinstance(params.model, str) or params.model not in FLAVOURS:
         raise SizeError(f"unknown MOS model {params.model!r}; "
                         f"known: {', '.join(sorted(FLAVOURS))}")
     flavour = params.flavour
     for name, value in (("w", params.w), ("l", params.l)):
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or math.isnan(value):
+        if not isinstance(value, numbers.Real) or isinstance(value, bool) or math.isnan(value):
             raise SizeError(f"{params.model}: {name} must be a number, got {value!r}")
-    if not isinstance(params.nf, int) or isinstance(params.nf, bool) or params.nf < 1:
+    if not isinstance(params.nf, numbers.Integral) or isinstance(params.nf, bool) or params.nf < 1:
         raise SizeError(f"{params.model}: nf must be a whole number of at least 1, got {params.nf!r}")
-    if not isinstance(params.dummies, int) or isinstance(params.dummies, bool) or params.dummies < 0:
+    if params.nf > NF_MAX:
+        raise SizeError(f"{params.model}: nf = {params.nf} is more than {NF_MAX} fingers")
+    if (not isinstance(params.dummies, numbers.Integral) or isinstance(params.dummies, bool)
+            or params.dummies < 0):
         raise SizeError(f"{params.model}: dummies must be a whole number of at least 0, "
                         f"got {params.dummies!r}")
     if params.l < flavour.l_min - 1e-9 or params.l > flavour.l_max + 1e-9:
@@ -103,6 +108,11 @@ def stretch(box: Box, length: float, vertical: bool) -> Box:
         grow = tech.snap((length - box.width) / 2)
         return box.grow(grow, 0.0)
     return box
+
+
+def on_grid(value: float) -> float:
+    """Round down to the manufacturing grid."""
+    return round(math.floor(value / tech.GRID + 1e-6) * tech.GRID, 4)
 
 
 def sd_regions(params: MosParams, x0: float) -> list[Box]:
@@ -147,7 +157,7 @@ def poly_contact_row(drawing: Drawing, centres: list[float], y0: float, x_min: f
     cut_y1 = cut_y0 + licon.size
     cuts = []
     for centre in centres:
-        x = round(math.floor((centre - licon.size / 2) / tech.GRID + 1e-6) * tech.GRID, 4)
+        x = on_grid(centre - licon.size / 2)
         cuts.append(drawing.rect("licon", x, cut_y0, x + licon.size, cut_y1))
     extent = contacts.cut_extent(cuts)
     poly = Box(min(x_min, extent.x0 - tech.RULES["licon.8"]), y0,
@@ -180,7 +190,6 @@ def mos(layout, name: str, params: MosParams) -> Drawing:
     check(params)
     flavour = params.flavour
     drawing = new_drawing(layout, name)
-    pitch = params.l + SD_WIDTH
 
     # active island
     regions, gate_list = draw_island(drawing, params, 0.0, params.nf,
@@ -194,22 +203,22 @@ def mos(layout, name: str, params: MosParams) -> Drawing:
     drawing.port("G", "met1", gate_met1)
 
     # sources down to the rail, drains up through via to the met2 bus
-    rail = Box(-SD_WIDTH / 2, RAIL_TOP - RAIL_HEIGHT, regions[-1].x1, RAIL_TOP)
+    rail_y0, rail_y1 = RAIL_TOP - RAIL_HEIGHT, RAIL_TOP
     via = tech.CUT_RULES["via"]
     drain_cuts = []
     source_x = []
     for index, region in enumerate(regions):
         li, met1 = sd_contact(drawing, region)
         if index % 2 == 0:
-            drawing.rect("met1", met1.x0, rail.y1 - 0.01, met1.x1, met1.y0 + 0.01)
+            drawing.rect("met1", met1.x0, rail_y1 - 0.01, met1.x1, met1.y0 + 0.01)
             source_x.append((met1.x0, met1.x1))
         else:
             cx, cy = met1.center
-            cx = round(cx - via.size / 2, 3)
-            cy = round(min(cy, met1.y1 - via.below_end - via.size / 2) - via.size / 2, 3)
-            cy = round(max(cy, met1.y0 + via.below_end), 3)
-            drain_cuts.append(drawing.rect("via", cx, cy, cx + via.size, cy + via.size))
-    rail = Box(source_x[0][0], rail.y0, source_x[-1][1], rail.y1)
+            x0 = on_grid(cx - via.size / 2)
+            y0 = on_grid(min(cy, met1.y1 - via.below_end - via.size / 2) - via.size / 2)
+            y0 = max(y0, met1.y0 + via.below_end)
+            drain_cuts.append(drawing.rect("via", x0, y0, x0 + via.size, y0 + via.size))
+    rail = Box(source_x[0][0], rail_y0, source_x[-1][1], rail_y1)
     drawing.box("met1", rail)
     drawing.port("S", "met1", rail)
     drain_extent = contacts.cut_extent(drain_cuts)

@@ -55,12 +55,15 @@ A schematic draws each transistor finger as its own one-finger instance, repeate
 with no `m=` and no `nf` above 1. The kit scales a corner's threshold shift by the
 instance's whole W, so an `nf=4` instance and the four fingers extracted from its
 layout differ in current by about 30 % at ss and 19 % at ff (W 1 um a finger,
-L 0.15 um, 0.6 V gate and drain; measured with `javrin.spice.drain_currents`). The
+L 0.15 um, 0.6 V gate and drain; `tests/test_fingers.py` holds the kit to this). The
 layout scripts join the parallel one-finger instances of a device into its fingers.
 
 ## Status
 
-The primitive test cells for nfet_01v8_lvt, pfet_01v8_lvt and a li1-to-met4 via
-stack are signed off in `signoff/primitives.toml`. The sensor is not built yet.
+The primitive test cells are signed off in `signoff/primitives.toml`: nfet_01v8_lvt
+and pfet_01v8_lvt with several fingers and dummies, each at its smallest legal size
+and at the largest finger the generator draws (W 10 um, L 20 um), and an nfet whose
+four terminals rise from li1 to met4 through via stacks. Each has a row that holds
+the drain current of its extracted view within 2 % of its schematic at tt, ss and ff. The sensor is not built yet.
 `signoff/pending` lists every row, cell, primitive and fault not built or not met,
 and `signoff run signoff/tsens.toml` ends `SIGNOFF OPEN` until the list is empty.
