@@ -1,9 +1,11 @@
 """SKY130 layers and the design rules the generators draw to.
 
-Values are in um. Each rule carries the kit's rule name. Rules marked
-``magic`` were read from the drc section of Magic's ``sky130A.tech``; the
-others from the kit's KLayout deck ``sky130A_mr.drc``. Where both decks
-carry a rule, the larger value is used.
+Values are in um, under the kit's rule names. Each value was read from one
+of three places in the kit, named beside it: ``deck`` is the KLayout deck
+``libs.tech/klayout/drc/sky130A_mr.drc``, ``magic`` the drc section of
+``libs.tech/magic/sky130A.tech``, and ``magic out`` the layer that Magic's
+own GDS output grows (its cifoutput section). Where two carry a rule, the
+larger value is used.
 """
 
 from dataclasses import dataclass
@@ -33,8 +35,6 @@ LAYERS = {
         Layer("nsdm", 93, 44),
         Layer("psdm", 94, 20),
         Layer("lvtn", 125, 44),
-        Layer("hvi", 75, 20),
-        Layer("lvid", 81, 60),
         Layer("li1", 67, 20, 5, 16),
         Layer("mcon", 67, 44),
         Layer("met1", 68, 20, 5, 16),
@@ -76,19 +76,19 @@ class CutRule:
 
 
 CUT_RULES = {
-    # licon.1, licon.2; li.5 (li over the cut); the layer below depends on
-    # whether the cut lands on diff, tap or poly, see below
+    # licon.1, licon.2 (deck); li.5 over the cut (deck); licon.5a, licon.5c on diff (magic)
     "licon": CutRule(0.17, 0.17, 0.04, 0.06, 0.0, 0.08),
-    # ct.1, ct.2 (0.19); ct.4 (li covers mcon); m1.4 and m1.5
+    # ct.2 (deck, 0.19), ct.4 (deck); m1.4, m1.5 (deck)
     "mcon": CutRule(0.17, 0.19, 0.0, 0.0, 0.03, 0.06),
-    # via.1a, via.2; via.4a, via.5a; m2.4, m2.5
+    # via.1a, via.2, via.4a, via.5a, m2.4, m2.5 (deck)
     "via": CutRule(0.15, 0.17, 0.055, 0.085, 0.055, 0.085),
-    # via2.1a, via2.2; via2.4, via2.5; m3.4
+    # via2.1a, via2.2, via2.4, via2.5, m3.4 (deck)
     "via2": CutRule(0.20, 0.20, 0.04, 0.085, 0.065, 0.065),
-    # via3.1, via3.2; via3.4, via3.5; m4.3
+    # via3.1, via3.2, via3.4, via3.5, m4.3 (deck)
     "via3": CutRule(0.20, 0.20, 0.06, 0.09, 0.065, 0.065),
 }
 
+# all from the deck
 WIDTH = {
     "diff": 0.15,    # difftap.1
     "tap": 0.15,     # difftap.1
@@ -105,6 +105,7 @@ WIDTH = {
     "npc": 0.27,     # npc.1
 }
 
+# all from the deck
 SPACE = {
     "diff": 0.27,    # difftap.3
     "tap": 0.27,     # difftap.3
@@ -121,6 +122,7 @@ SPACE = {
     "npc": 0.27,     # npc.2
 }
 
+# all from the deck
 AREA = {
     "li1": 0.0561,   # li.6
     "met1": 0.083,   # m1.6
@@ -130,27 +132,22 @@ AREA = {
 }
 
 RULES = {
-    "poly.4": 0.075,      # poly spacing to diffusion
-    "poly.7": 0.25,       # diffusion overhang of gate
-    "poly.8": 0.13,       # poly overhang of gate
-    "licon.5a": 0.04,     # diff enclosure of licon
-    "licon.5c": 0.06,     # diff enclosure of licon, one direction
-    "licon.7": 0.12,      # tap enclosure of licon, one direction
-    "licon.8": 0.05,      # poly enclosure of licon
-    "licon.8a": 0.08,     # poly enclosure of licon, one direction
-    "licon.9": 0.235,     # poly licon to p-diffusion (magic, with psdm.5a)
-    "licon.11": 0.055,    # diff licon to gate
-    "licon.14": 0.19,     # poly licon to diffusion
-    "licon.4": 0.09,      # diff licon to npc
-    "npc.enclosure": 0.10,  # magic draws npc 0.1 um around every poly licon
-    "difftap.8": 0.18,    # nwell enclosure of p-diffusion
-    "difftap.9": 0.34,    # n-diffusion to nwell
-    "difftap.10": 0.18,   # nwell enclosure of n-tap
-    "difftap.11": 0.13,   # p-tap to nwell (magic)
-    "nsdm.enclosure": 0.125,  # nsd.5a / psd.5a, implant beyond diffusion
-    "lvtn.4b": 0.18,      # lvtn enclosure of gate
-    "lvtn.3a": 0.36,      # lvt gate to non-lvt gate (magic)
-    "hvi.enclosure": 0.18,  # hvi enclosure of thick-oxide diffusion (hvi.4)
+    "poly.4": 0.075,        # poly to diffusion (magic)
+    "poly.7": 0.25,         # diffusion beyond a gate (magic)
+    "poly.8": 0.13,         # poly beyond a gate (magic)
+    "licon.5a": 0.04,       # diff around licon (magic)
+    "licon.5c": 0.06,       # diff around licon, one direction (magic)
+    "licon.7": 0.12,        # tap around licon, one direction (magic)
+    "licon.8": 0.05,        # poly around licon (magic)
+    "licon.8a": 0.08,       # poly around licon, one direction (magic)
+    "licon.9": 0.235,       # poly licon to p-diffusion, with psdm.5a (magic)
+    "licon.11": 0.055,      # diff licon to gate (magic)
+    "licon.14": 0.19,       # poly licon to diffusion (magic)
+    "npc.enclosure": 0.10,  # npc around a poly licon (magic out)
+    "difftap.8": 0.18,      # nwell around p-diffusion (magic)
+    "difftap.10": 0.18,     # nwell around n-tap (magic)
+    "nsdm.enclosure": 0.125,  # nsdm and psdm around diffusion (magic out)
+    "lvtn.4b": 0.18,        # lvtn around an lvt gate (magic out)
 }
 
 

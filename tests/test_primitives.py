@@ -143,8 +143,8 @@ def test_normalise_drops_schematic_path():
 
 @pytest.mark.parametrize("line", [
     "XM1 D G S B /home/designer/models/nfet L=0.15 W=1 nf=1 m=1",
-    ".include /opt/pdk/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8_lvt.pm3.spice",
-    ".lib '/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice' tt",
+    ".include /home/designer/models/nfet.pm3.spice",
+    ".lib '/home/designer/models/sky130.lib.spice' tt",
 ])
 def test_normalise_refuses_absolute_path(line):
     with pytest.raises(NetlistError, match="absolute path"):

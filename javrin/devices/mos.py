@@ -196,7 +196,7 @@ def mos(layout, name: str, params: MosParams) -> Drawing:
                                      params.w + STRAP_GAP + STRAP_HEIGHT)
     strap_y0 = params.w + STRAP_GAP
     centres = [(left + right) / 2 for left, right in gate_list]
-    poly, gate_li = poly_contact_row(drawing, centres, strap_y0, gate_list[0][0],
+    _, gate_li = poly_contact_row(drawing, centres, strap_y0, gate_list[0][0],
                                      gate_list[-1][1])
     gate_met1 = contacts.li_to_met1(drawing, gate_li, vertical=False)
     gate_met1 = drawing.box("met1", stretch(gate_met1, MIN_RUN, False))
@@ -269,7 +269,7 @@ def mos(layout, name: str, params: MosParams) -> Drawing:
         drawing.rect("li1", stripe.x0, tie_li.y0, stripe.x1, stripe.y1)
     if flavour.channel == "p":
         well = Box(x_min, tie.y0, x_max, params.w + STRAP_GAP + STRAP_HEIGHT)
-        drawing.box("nwell", well.grow(tech.RULES["difftap.8"]))
+        drawing.box("nwell", well.grow(max(tech.RULES["difftap.8"], tech.RULES["difftap.10"])))
     return drawing
 
 
