@@ -160,10 +160,92 @@ Found while building
      - Schematics draw each finger as its own one-finger instance, repeated, and
        ``javrin.primitives.device_params`` joins parallel one-finger instances into the
        fingers of one device and refuses ``nf`` above 1.
-     - ``tests/test_fingers.py`` (the kit's behaviour at ss and ff, and agreement at tt),
-       the ``nfet_current``, ``pfet_current`` and ``stack_current`` rows of
-       ``signoff/primitives.toml`` at tt, ss and ff, and the ``nf`` refusal in
-       ``tests/test_primitives.py``.
+     - ``tests/test_fingers.py`` (the kit's behaviour at ss, ff, sf and fs, and
+       agreement at tt), the drain-current rows of ``signoff/primitives.toml`` at all
+       five corners, and the ``nf`` refusal in ``tests/test_primitives.py``.
+
+Review of the finger rule
+-------------------------
+
+Finding 12 changed the plan, so the new rule was given, with the requirements, to a
+separate review that tried to break it with ngspice probes (one thread a run, fixed
+seeds, W 1 um fingers at 0.6 V gate and drain unless stated). Its cases and what was
+done with each are below. The figures are the review's own probe runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 32 27 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 13
+     - high
+     - The rule's effect is largest at sf and fs. An ``nf=4`` nfet_01v8_lvt instance
+       over four one-finger devices reads 0.746 at sf and 1.455 at fs, against 1.298 at
+       ss and 0.808 at ff, and the primitives were signed off at tt, ss and ff only. The
+       kit's sf section makes the lvt nfet fast and the lvt pfet slow, the reverse of the
+       library's header (at 0.6 V, W 1 um: nfet 4.2 times and pfet 0.32 times its tt
+       current, from ``tests/test_fingers.py::test_corner_directions_of_the_lvt_devices``).
+     - ``signoff/primitives.toml`` runs all five corners, and ``tests/test_fingers.py``
+       bands the ratio at each. Which device each section slows is to be written into
+       the sizing study before its corner table is read.
+     - The drain-current rows at sf and fs, and the sf, fs and corner-direction cases of
+       ``tests/test_fingers.py``. The sizing study's note is not written yet.
+   * - 14
+     - high
+     - Each instance draws its own mismatch numbers in netlist order, so a schematic and
+       its extraction with the same seed are two different dies. In 40 samples of
+       ``prim_nfet_01v8_lvt`` (tt_mm, seed 7), the two orders gave the same statistics
+       (sigma over mean 12.2 % and 13.7 %) but differed by 10 % rms sample by sample.
+     - Schematic and extracted views are compared one to one only at corners. Over
+       mismatch samples they are compared by mean and sigma.
+     - Not built yet. It binds the carry bench, whose rows run at corners, and every
+       later bench that puts both views side by side. Listed as
+       ``unbuilt:case:sample_order``.
+   * - 15
+     - medium
+     - The rule fixes finger W and L within one device only. A native follower of W 100
+       um at 20 uA drawn as 100 fingers of 1 um or as 20 of 5 um differs in V_GS by 3.0
+       mV at -40 C and 16.5 mV at 125 C (tt). A replica or mirror half with another
+       finger width carries that offset.
+     - Devices that must track share finger W and L, and the netlist check will refuse
+       a named group that does not.
+     - Not built yet. It comes with the mirror, the common-centroid pair and the
+       native replica.
+   * - 16
+     - medium
+     - Joining parallel instances per device cannot express interleaved fingers of two
+       devices (ABBA), a mirror sharing one source row, or dummies tied to a row's
+       rail. ``device_params`` refuses a 1:2 mirror.
+     - The composites will carry a placement pattern per row and count dummies per row.
+     - Not built yet. It comes with the mirror and the common-centroid pair.
+   * - 17
+     - medium
+     - A finger written with drain and source swapped (``S G D B``), as Magic extracts
+       every second finger, was refused.
+     - Drain and source are compared as a pair.
+     - ``tests/test_refusals.py::test_finger_with_drain_and_source_swapped_is_one_device``.
+   * - 18
+     - medium
+     - For the native nfet_03v3_nvt, ``nf=4`` and four fingers differ by 1.4 % even at
+       tt, and four fingers have 18 % more mismatch sigma than one ``nf=4`` instance.
+     - The native generator is built under the same rule.
+     - Not built yet. A native case joins ``tests/test_fingers.py`` with its generator.
+   * - 19
+     - low
+     - ``mult=4`` alone was accepted and drawn as one finger, halving the simulated
+       sigma against four real fingers.
+     - ``mult`` other than 1 is refused, as ``m`` is.
+     - ``tests/test_refusals.py::test_mult_other_than_one_is_refused``.
+
+The review also tried a W 100 um follower as 100 one-finger instances (3.7 s against
+3.4 s for an operating point and a 34-point sweep), xschem's vector instances
+(``M1[19:0]`` netlists as 20 one-finger lines, which javrin's parser reads), four
+fingers against ``nf=4`` over mismatch (14.4 % against 14.0 % sigma) and a 1:4 mirror at
+ss and fs. None of these failed.
 
 Second review
 -------------

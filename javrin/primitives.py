@@ -25,8 +25,9 @@ def device_params(subcircuit: netlist.Subcircuit, model: str) -> MosParams:
         if device.number("nf") != 1:
             raise netlist.NetlistError(f"{device.name}: nf = {device.params['nf']}; draw each "
                                        f"finger as its own instance with nf=1")
-        if "m" in device.params and device.number("m") != 1:
-            raise netlist.NetlistError(f"{device.name}: m must be 1; repeat the instance")
+        for key in ("m", "mult"):
+            if key in device.params and device.number(key) != 1:
+                raise netlist.NetlistError(f"{device.name}: {key} must be 1; repeat the instance")
     fingers = [device for device in devices if not device.shorted]
     dummies = [device for device in devices if device.shorted]
     if not fingers:
@@ -37,8 +38,10 @@ def device_params(subcircuit: netlist.Subcircuit, model: str) -> MosParams:
         if (device.number("w"), device.number("l")) != size:
             raise netlist.NetlistError(f"{device.name}: every finger and dummy is "
                                        f"{size[0]} x {size[1]} um")
+    # Magic extracts every second finger with drain and source swapped
     for device in fingers:
-        if device.nets != first.nets:
+        if ({device.nets[0], device.nets[2]}, device.nets[1], device.nets[3]) != \
+                ({first.nets[0], first.nets[2]}, first.nets[1], first.nets[3]):
             raise netlist.NetlistError(f"{device.name}: fingers of one device share all four nets")
     body = first.nets[3]
     for device in dummies:

@@ -25,7 +25,8 @@ def test_fingers_agree_at_tt():
     assert finger_ratio("tt") == pytest.approx(1.0, rel=1e-4)
 
 
-@pytest.mark.parametrize("section, low, high", [("ss", 1.2, 1.4), ("ff", 0.75, 0.9)])
+@pytest.mark.parametrize("section, low, high", [("ss", 1.2, 1.4), ("ff", 0.75, 0.9),
+                                                ("sf", 0.65, 0.85), ("fs", 1.3, 1.6)])
 def test_kit_corner_shift_follows_instance_width(section, low, high):
     # the reason schematics draw one instance a finger
     ratio = finger_ratio(section)
@@ -52,3 +53,16 @@ def test_schematic_current_matches_signoff():
     ])
     through_javrin = run(body, section="ss").values["id_ua"]
     assert through_javrin == pytest.approx(through_signoff, rel=1e-3)
+
+
+def test_corner_directions_of_the_lvt_devices():
+    # the library's header reads sf as slow n and fast p; its lvt models do the reverse
+    currents = {section: drain_currents([(MosParams("nfet_01v8_lvt", 1.0, 0.15, 1), 0.6, 0.6),
+                                         (MosParams("pfet_01v8_lvt", 1.0, 0.35, 1), 0.6, 0.6)],
+                                        section=section)
+                for section in ("tt", "sf", "fs")}
+    nfet = {section: pair[0] / currents["tt"][0] for section, pair in currents.items()}
+    pfet = {section: pair[1] / currents["tt"][1] for section, pair in currents.items()}
+    figures = f"nfet against tt: {nfet}, pfet against tt: {pfet}"
+    assert nfet["sf"] > 2 and nfet["fs"] < 0.5, figures
+    assert pfet["sf"] < 0.5 and pfet["fs"] > 1.5, figures

@@ -99,3 +99,14 @@ def test_malformed_request_is_refused(params):
 
 def test_largest_finger_count_is_legal():
     assert check(MosParams("nfet_01v8_lvt", 1.0, 0.15, NF_MAX)).nf == NF_MAX
+
+
+def test_mult_other_than_one_is_refused():
+    text = subcircuit(device("XM1", extra="nf=1 mult=4"))
+    with pytest.raises(NetlistError, match="mult must be 1"):
+        params(text)
+
+
+def test_finger_with_drain_and_source_swapped_is_one_device():
+    text = subcircuit(device("XM1"), device("XM2", "S G D B"), device("XM3"))
+    assert params(text).nf == 3

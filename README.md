@@ -64,6 +64,7 @@ The primitive test cells are signed off in `signoff/primitives.toml`: nfet_01v8_
 and pfet_01v8_lvt with several fingers and dummies, each at its smallest legal size
 and at the largest finger the generator draws (W 10 um, L 20 um), and an nfet whose
 four terminals rise from li1 to met4 through via stacks. Each has a row that holds
-the drain current of its extracted view within 2 % of its schematic at tt, ss and ff. The sensor is not built yet.
+the drain current of its extracted view within 2 % of its schematic at tt, ss, ff,
+sf and fs. The sensor is not built yet.
 `signoff/pending` lists every row, cell, primitive and fault not built or not met,
 and `signoff run signoff/tsens.toml` ends `SIGNOFF OPEN` until the list is empty.
