@@ -1,14 +1,3 @@
-"""Drain current of a primitive test cell, extracted against schematic.
-
-Usage: drain_current.py CELL n|p VGS VDS
-
-Run by signoff as a command bench, once for each corner. Both decks take
-signoff's header, so both see the same models, temperature and seed. The
-extracted cell comes from $SIGNOFF_NETLIST and the schematic from
-netlists/CELL.spice, in separate runs, because a deck that includes both
-would get the extracted copy twice.
-"""
-
 import os
 import sys
 from pathlib import Path
@@ -56,6 +45,7 @@ def main(argv: list[str]) -> int:
         print(f"error: no schematic netlist {schematic}", file=sys.stderr)
         return 2
 
+    # both views define the same subcircuit, so each runs in a deck of its own
     currents = {}
     try:
         for view, cells in (("extracted", extracted), ("schematic", schematic)):
