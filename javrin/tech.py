@@ -82,8 +82,8 @@ CUT_RULES = {
     "mcon": CutRule(0.17, 0.19, 0.0, 0.0, 0.03, 0.06),
     # via.1a, via.2, via.4a, via.5a, m2.4, m2.5 (deck)
     "via": CutRule(0.15, 0.17, 0.055, 0.085, 0.055, 0.085),
-    # via2.1a, via2.2, via2.4, via2.5, m3.4 (deck)
-    "via2": CutRule(0.20, 0.20, 0.04, 0.085, 0.065, 0.065),
+    # via2.1a, via2.2, via2.4, via2.5 (m3 one direction), m3.4 (deck); via2.4a (magic)
+    "via2": CutRule(0.20, 0.20, 0.04, 0.085, 0.065, 0.085),
     # via3.1, via3.2, via3.4, via3.5, m4.3 (deck)
     "via3": CutRule(0.20, 0.20, 0.06, 0.09, 0.065, 0.065),
 }
