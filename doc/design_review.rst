@@ -308,3 +308,63 @@ its key until the part that carries its rule is built and the row is closed.
      - VCM and the string are fed from a reference that does not follow VDD, and that
        reference is budgeted in area. The sizing study checks the supply sensitivity.
      - ``unbuilt:case:supply_reference``
+
+Probe of the foundation's tests
+-------------------------------
+
+A probe mutated copies of the foundation's code and ran its tests and rows. The table
+gives each finding, its fix and the test that now fails on the probe's mutation. Each
+of these tests was run against the mutation and failed, and passes on the fixed code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Found
+     - Fixed
+     - Covered by
+   * - The primitives' rows were one DC point on a capacitance-only extraction, where
+       the views could differ only in what LVS compares (errors of 1.5e-7 to 3e-5 %), and
+       ``stack_current`` claimed to measure via stacks that the extraction held no
+       resistance for.
+     - The cells are extracted with ``parasitics = "rc"``. ``benches/wiring.py`` measures
+       the drain and source wiring resistance of the extracted view, held within 3 % of a
+       hand calculation from the kit's sheet and cut resistances (``doc/wiring.rst``), and
+       the triode and saturation current within 1 % of the schematic with those
+       resistances in series. The drain-current bench and its rows are removed.
+     - The 28 rows of ``signoff/primitives.toml``, and ``tests/test_wiring.py``
+       (a netlist of known wiring measured exactly, 20 and 30 ohm).
+   * - The bench took the absolute difference, and its tests fed only an extracted
+       current below the schematic's, so a signed difference passed.
+     - The errors are signed, with a lower and an upper limit on each row.
+     - ``test_error_sign_follows_the_hand_resistance``, with the hand resistance too low
+       and too high.
+   * - No test ran the pfet branch, and at VDD 1.2 V and VGS 0.6 V a pfet gate biased
+       from the wrong rail could not show.
+     - The saturation bias is 0.65 V gate and 0.5 V drain, and the triode bias puts
+       the gate at the rail.
+     - ``test_pfet_biases``, against ``javrin.spice.drain_currents`` at both biases.
+   * - The via stack's larger end enclosure could be replaced by either operand.
+     - Boxes that hold two cuts a side only at the smaller inset.
+     - ``test_stack_keeps_the_larger_end_enclosure`` (mcon, via, via2, via3).
+   * - The continuation test accepted any NetlistError.
+     - The refusal's message is asserted, and indented continuations must parse.
+     - ``test_indented_continuation_is_joined`` and the refusal test in
+       ``tests/test_refusals.py``.
+   * - A test box was always refused, so its enclosure check never ran; a refused via
+       stack left its metals in the cell.
+     - ``via_stack`` works out every shape before it draws. Accepted and refused boxes
+       are tested apart, and a refusal must leave the cell empty.
+     - ``test_smallest_stack`` and the off-grid tests of ``tests/test_refusals.py``.
+   * - A MOS instance with five nets or a two-net dummy was accepted, and a three-net
+       finger ended in an IndexError.
+     - ``device_params`` refuses any MOS instance without four nets, by name and count.
+     - ``test_mos_without_four_nets_is_refused`` (3, 5 and 2 nets).
+   * - ``tests/stages.sh`` counted a ``SIGNOFF OPEN`` run as passed.
+     - The stage reads the verdict from signoff's last line. OPEN is printed and counted
+       as open; FAIL, ERROR, PARTIAL and a missing or garbled verdict fail the stage.
+     - ``tests/test_stages.py``, with a stand-in ``signoff`` on PATH.
+
+The same reading found ``test_absolute_source_is_not_written`` returning early on the
+refusal it always met, so its assertion never ran. It is now two tests, one for the
+refusal and one for a relative source that is written.

@@ -22,6 +22,9 @@ def device_params(subcircuit: netlist.Subcircuit, model: str) -> MosParams:
     if len(devices) != len(subcircuit.instances):
         raise netlist.NetlistError(f"{subcircuit.name}: holds devices other than {model}")
     for device in devices:
+        if len(device.nets) != 4:
+            raise netlist.NetlistError(f"{device.name}: {len(device.nets)} nets; a {model} "
+                                       f"has four, D G S B")
         if device.number("nf") != 1:
             raise netlist.NetlistError(f"{device.name}: nf = {device.params['nf']}; draw each "
                                        f"finger as its own instance with nf=1")

@@ -60,6 +60,31 @@ def library() -> Path:
     return path
 
 
+def section_lines(section: str) -> list[str]:
+    """The lines of one .lib section of the kit's library, with absolute includes.
+
+    ngspice reads the whole library for every .lib line, which costs about
+    4 s a run; the section's own includes load in a fraction of a second.
+    """
+    path = library()
+    lines = []
+    inside = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".lib" and len(words) == 2 and words[1] == section:
+            inside = True
+        elif keyword == ".endl" and inside:
+            return lines
+        elif inside and keyword == ".include":
+            lines.append(f".include {(path.parent / words[1].strip(chr(34))).resolve()}")
+        elif inside and not words[0].startswith("*"):
+            lines.append(line.strip())
+    raise SpiceError(f"{path}: no complete section {section}")
+
+
 def new_folder() -> Path:
     BUILD.mkdir(parents=True, exist_ok=True)
     return Path(tempfile.mkdtemp(prefix="run-", dir=BUILD))
@@ -97,10 +122,9 @@ def run(body: str, section: str = "tt", folder=None, temp: float = 27, seed: int
         raise SpiceError(f"section {section} draws mismatch at random, so it needs a seed")
     if seed is not None and (not isinstance(seed, int) or isinstance(seed, bool)):
         raise SpiceError(f"seed must be a whole number, got {seed!r}")
-    models = library()
 
     # includes are made absolute because ngspice runs inside the run folder
-    lines = ["* javrin", f".lib {models} {section}", f".temp {temp}"]
+    lines = ["* javrin", *section_lines(section), f".temp {temp}"]
     if seed is not None:
         lines.append(f".option seed={seed}")
     lines += [f".include {Path(include).resolve()}" for include in includes]

@@ -5,6 +5,7 @@ cd "$(dirname "$0")/.."
 
 cores=$(nproc)
 passed=0
+open=0
 failed=0
 summary=()
 
@@ -13,22 +14,41 @@ stage() {
     shift
     local start=$SECONDS
     echo "=== $name"
-    if "$@"; then
-        passed=$((passed + 1))
-        result=passed
-    else
+    verdict=
+    if ! "$@"; then
         failed=$((failed + 1))
         result=FAILED
+    elif [ "$verdict" = OPEN ]; then
+        open=$((open + 1))
+        result=open
+    else
+        passed=$((passed + 1))
+        result=passed
     fi
     local minutes
     minutes=$(awk -v s=$((SECONDS - start)) 'BEGIN { printf "%.1f", s / 60 }')
     summary+=("$(printf '%-22s %-7s %5s min' "$name" "$result" "$minutes")")
 }
 
-# signoff's own exit code: 0 for PASS and OPEN, 1 for FAIL, 2 for ERROR
+# signoff exits 0 on PASS, OPEN and PARTIAL, so the stage reads the verdict
+# from its last line. OPEN is counted apart and fails nothing; PARTIAL fails,
+# because the stages run whole.
 signoff_run() {
-    signoff run -j "$cores" "$1" 2>&1 | tee "build/$(basename "$1" .toml).signoff.txt"
-    return "${PIPESTATUS[0]}"
+    local log
+    log="build/$(basename "$1" .toml).signoff.txt"
+    signoff run -j "$cores" "$1" 2>&1 | tee "$log"
+    local status=${PIPESTATUS[0]}
+    local tag word
+    read -r tag word _ < <(tail -n 1 "$log")
+    if [ "${tag:-}" = SIGNOFF ]; then
+        verdict=${word%:}
+    fi
+    case "$status $verdict" in
+        "0 PASS" | "0 OPEN")
+            return 0 ;;
+    esac
+    echo "signoff exited $status, verdict ${verdict:-missing}"
+    return 1
 }
 
 mkdir -p build
@@ -43,5 +63,5 @@ grep -vE '^\s*(#|$)' signoff/pending || echo "(empty)"
 
 echo "=== stages"
 printf '%s\n' "${summary[@]}"
-echo "$passed passed, $failed failed"
+echo "$passed passed, $open open, $failed failed"
 [ "$failed" -eq 0 ]

@@ -75,6 +75,40 @@ def test_cut_positions_centre_the_array():
 
 # via stacks
 
+def stack_shapes(drawing, drawn: dict, bottom: str, top: str) -> dict[str, kdb.Box]:
+    """Each metal's one shape, checked against what via_stack returned."""
+    metal = {}
+    for name in METALS[METALS.index(bottom):METALS.index(top) + 1]:
+        found = shapes(drawing, name)
+        assert len(found) == 1, f"{name}: {found}"
+        metal[name] = found[0]
+        assert metal[name] == kdb.DBox(drawn[name].x0, drawn[name].y0,
+                                       drawn[name].x1, drawn[name].y1).to_itype(0.001)
+    return metal
+
+
+def assert_stack_is_legal(drawing, drawn: dict, bottom: str, top: str):
+    metal = stack_shapes(drawing, drawn, bottom, top)
+    low, high = METALS.index(bottom), METALS.index(top)
+    for lower, upper, cut in zip(METALS[low:high], METALS[low + 1:high + 1], CUTS[low:high]):
+        rule = tech.CUT_RULES[cut]
+        cuts = shapes(drawing, cut)
+        assert cuts, f"no {cut}"
+        for cut_box in cuts:
+            assert cut_box.width() == cut_box.height() == nm(rule.size)
+            for name, side, end in ((lower, rule.below, rule.below_end),
+                                    (upper, rule.above, rule.above_end)):
+                left, bottom_side, right, top_side = enclosure(metal[name], cut_box)
+                assert min(left, bottom_side, right, top_side) >= nm(side), \
+                    f"{name} over {cut} {cut_box}"
+                assert min(left, right) >= nm(end) or min(bottom_side, top_side) >= nm(end), \
+                    f"{name} over {cut} {cut_box}: {left}, {bottom_side}, {right}, {top_side} nm"
+
+    for name in metal:
+        assert metal[name].area() * 1e-6 >= tech.AREA[name] - 1e-9, name
+        assert min(metal[name].width(), metal[name].height()) >= nm(tech.WIDTH[name]), name
+
+
 @pytest.mark.parametrize("box", [
     Box(0.0, 0.0, 0.49, 0.49),
     Box(0.5, 1.0, 1.7, 1.8),
@@ -84,31 +118,18 @@ def test_stack_from_li1_to_met4(box):
     drawing = blank()
     drawn = contacts.via_stack(drawing, "li1", "met4", box)
     assert sorted(drawn) == sorted(METALS)
+    assert_stack_is_legal(drawing, drawn, "li1", "met4")
 
-    metal = {}
-    for name in METALS:
-        found = shapes(drawing, name)
-        assert len(found) == 1, f"{name}: {found}"
-        metal[name] = found[0]
-        assert metal[name] == kdb.DBox(drawn[name].x0, drawn[name].y0,
-                                       drawn[name].x1, drawn[name].y1).to_itype(0.001)
 
-    for lower, upper, cut in zip(METALS[:-1], METALS[1:], CUTS):
-        rule = tech.CUT_RULES[cut]
-        cuts = shapes(drawing, cut)
-        assert cuts, f"no {cut}"
-        for cut_box in cuts:
-            assert cut_box.width() == cut_box.height() == nm(rule.size)
-            for name, side, end in ((lower, rule.below, rule.below_end),
-                                    (upper, rule.above, rule.above_end)):
-                left, bottom, right, top = enclosure(metal[name], cut_box)
-                assert min(left, bottom, right, top) >= nm(side), f"{name} over {cut} {cut_box}"
-                assert min(left, right) >= nm(end) or min(bottom, top) >= nm(end), \
-                    f"{name} over {cut} {cut_box}"
-
-    for name in METALS:
-        assert metal[name].area() * 1e-6 >= tech.AREA[name] - 1e-9, name
-        assert min(metal[name].width(), metal[name].height()) >= nm(tech.WIDTH[name]), name
+# each box holds two cuts a side only if inset by the smaller end
+# enclosure (two via3 at 0.065 um in 0.73 um), which the larger one forbids
+@pytest.mark.parametrize("cut", CUTS)
+def test_stack_keeps_the_larger_end_enclosure(cut):
+    rule = tech.CUT_RULES[cut]
+    side = tech.snap(2 * rule.size + rule.space + 2 * min(rule.below_end, rule.above_end))
+    drawing = blank()
+    drawn = contacts.via_stack(drawing, "li1", "met4", Box(1.0, 1.0, 1.0 + side, 1.0 + side))
+    assert_stack_is_legal(drawing, drawn, "li1", "met4")
 
 
 @pytest.mark.parametrize("bottom, top", [("li1", "met1"), ("met1", "met2"), ("met2", "met3"),
@@ -118,11 +139,23 @@ def test_stack_on_its_footprint(bottom, top):
     drawing = blank()
     drawn = contacts.via_stack(drawing, bottom, top, Box(0.0, 0.0, side, side))
     assert list(drawn) == list(METALS[METALS.index(bottom):METALS.index(top) + 1])
+    assert_stack_is_legal(drawing, drawn, bottom, top)
 
 
-def test_stack_too_small_for_mcon():
-    with pytest.raises(ValueError):
-        contacts.via_stack(blank(), "li1", "met4", Box(0.0, 0.0, 0.28, 0.28))
+# one cut and the larger end enclosure each side; met3 and met4 grow to
+# 0.49 um for their area, so via3 always fits and via2 sets the full stack
+@pytest.mark.parametrize("bottom, top, side", [("li1", "met1", 0.29), ("met1", "met2", 0.32),
+                                               ("met2", "met3", 0.37), ("li1", "met4", 0.37)])
+def test_smallest_stack(bottom, top, side):
+    drawing = blank()
+    drawn = contacts.via_stack(drawing, bottom, top, Box(0.0, 0.0, side, side))
+    assert_stack_is_legal(drawing, drawn, bottom, top)
+
+    drawing = blank()
+    small = round(side - tech.GRID, 4)
+    with pytest.raises(ValueError, match="fits"):
+        contacts.via_stack(drawing, bottom, top, Box(0.0, 0.0, small, small))
+    assert drawing.cell.is_empty()
 
 
 def test_footprint_of_full_stack():

@@ -35,8 +35,8 @@ def test_kit_corner_shift_follows_instance_width(section, low, high):
 
 def test_schematic_current_matches_signoff():
     assert shutil.which("signoff"), "signoff is not on PATH"
-    command = ["signoff", "sim", "signoff/primitives.toml", "nfet_current", "--corner", "ss",
-               "--schematic"]
+    # the wiring bench runs the bare schematic under signoff's own model header
+    command = ["signoff", "sim", "signoff/primitives.toml", "nfet_wiring", "--corner", "ss"]
     # the bench runs python3 from PATH, which must be this interpreter
     path = f"{Path(sys.executable).parent}{os.pathsep}{os.environ['PATH']}"
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
@@ -47,7 +47,7 @@ def test_schematic_current_matches_signoff():
 
     body = "\n".join([
         f".include {ROOT / 'netlists/prim_nfet_01v8_lvt.spice'}",
-        "Vg g 0 0.6", "Vd d 0 0.6", "Vs s 0 0", "Vb b 0 0",
+        "Vg g 0 1.2", "Vd d 0 0.1", "Vs s 0 0", "Vb b 0 0",
         "Xdut d g s b prim_nfet_01v8_lvt",
         ".control", "op", "let id_ua = abs(i(Vd)) * 1e6", "print id_ua", ".endc",
     ])

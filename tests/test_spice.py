@@ -170,3 +170,25 @@ def test_square_law(tmp_path):
 
     # deep triode at 50 mV is a small fraction of saturation
     assert triode < base / 5, figures
+
+
+# the section's own includes against the library's .lib
+
+@pytest.mark.parametrize("section", ["ss", "fs_mm"])
+def test_section_includes_match_the_library(section, tmp_path):
+    body = ("Vg g 0 0.7\nVd d 0 0.6\n"
+            "X1 d g 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1\n"
+            ".control\nop\nlet id = abs(i(Vd))\nprint id\n.endc\n")
+    fast = spice.run(body, section=section, seed=7, folder=tmp_path / "fast")
+    whole = spice.simulate(f"* whole library\n.lib {spice.library()} {section}\n.temp 27\n"
+                           f".option seed=7\n{body}.end\n", tmp_path / "whole")
+    assert fast.values["id"] == pytest.approx(whole.values["id"], rel=1e-9)
+    assert not any(line.startswith(".lib") for line in spice.section_lines(section))
+
+
+def test_missing_section_is_an_error(monkeypatch, tmp_path):
+    short = tmp_path / "sky130.lib.spice"
+    short.write_text(".lib tt\n.include continuous/models_fet.spice\n")
+    monkeypatch.setattr(spice, "library", lambda: short)
+    with pytest.raises(spice.SpiceError, match="no complete section tt"):
+        spice.section_lines("tt")

@@ -19,18 +19,19 @@ def cut_positions(start: float, stop: float, size: float, space: float) -> list[
     return [round(first + index * (size + space), 4) for index in range(count)]
 
 
-def cut_array(drawing: Drawing, cut: str, box: Box) -> list[Box]:
-    """Fill box with cuts of one kind and return them; an empty box is an error."""
+def cut_boxes(cut: str, box: Box) -> list[Box]:
+    """The cuts of one kind that fill box, undrawn; an empty box is an error."""
     rule = tech.CUT_RULES[cut]
     xs = cut_positions(box.x0, box.x1, rule.size, rule.space)
     ys = cut_positions(box.y0, box.y1, rule.size, rule.space)
     if not xs or not ys:
         raise ValueError(f"no {cut} fits in {box.width} x {box.height} um")
-    cuts = []
-    for x in xs:
-        for y in ys:
-            cuts.append(drawing.rect(cut, x, y, x + rule.size, y + rule.size))
-    return cuts
+    return [Box(x, y, x + rule.size, y + rule.size) for x in xs for y in ys]
+
+
+def cut_array(drawing: Drawing, cut: str, box: Box) -> list[Box]:
+    """Fill box with cuts of one kind and return them; an empty box is an error."""
+    return [drawing.box(cut, cut_box) for cut_box in cut_boxes(cut, box)]
 
 
 def cut_extent(cuts: list[Box]) -> Box:
@@ -54,13 +55,15 @@ def via_stack(drawing: Drawing, bottom: str, top: str, box: Box) -> dict[str, Bo
     Each cut array is inset by the larger of its two one-direction
     enclosures on all sides, so either orientation is legal. Every metal
     is drawn over the whole box, grown where needed to meet its area.
+    Nothing is drawn unless every cut fits.
     """
     low = tech.METALS.index(bottom)
     high = tech.METALS.index(top)
     if low >= high:
         raise ValueError(f"a via stack runs upwards, not from {bottom} to {top}")
 
-    drawn = {}
+    # metals
+    shapes = {}
     for metal in tech.METALS[low:high + 1]:
         shape = box
         side = min_side(metal)
@@ -68,19 +71,27 @@ def via_stack(drawing: Drawing, bottom: str, top: str, box: Box) -> dict[str, Bo
             grow_x = max(0.0, (side - shape.width) / 2)
             grow_y = max(0.0, (side - shape.height) / 2)
             shape = shape.grow(tech.snap(grow_x), tech.snap(grow_y))
-        drawn[metal] = drawing.box(metal, shape)
+        shapes[metal] = shape
 
+    # cuts
+    cuts = []
     for lower, upper in zip(tech.METALS[low:high], tech.METALS[low + 1:high + 1]):
         cut = tech.CUTS[(lower, upper)]
         rule = tech.CUT_RULES[cut]
         inset = max(rule.below_end, rule.above_end)
-        inner = drawn[lower]
-        for metal in (lower, upper):
-            other = drawn[metal]
-            inner = Box(max(inner.x0, other.x0), max(inner.y0, other.y0),
-                        min(inner.x1, other.x1), min(inner.y1, other.y1))
-        cut_array(drawing, cut, inner.grow(-inset))
-    return drawn
+        below, above = shapes[lower], shapes[upper]
+        inner = Box(max(below.x0, above.x0), max(below.y0, above.y0),
+                    min(below.x1, above.x1), min(below.y1, above.y1))
+        if min(inner.width, inner.height) < rule.size + 2 * inset - EPSILON:
+            raise ValueError(f"no {cut} fits in {inner.width} x {inner.height} um "
+                             f"of {lower} and {upper}")
+        cuts += [(cut, cut_box) for cut_box in cut_boxes(cut, inner.grow(-inset))]
+
+    for metal, shape in shapes.items():
+        drawing.box(metal, shape)
+    for cut, cut_box in cuts:
+        drawing.box(cut, cut_box)
+    return shapes
 
 
 def stack_footprint(bottom: str, top: str) -> float:

@@ -13,7 +13,7 @@ of Calibrated On-Chip Temperature Sensor With Process Compensation for HV Chips*
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists from `xschem/` and the layouts, then runs `signoff run` on `signoff/primitives.toml` and `signoff/tsens.toml` |
-| `make test` | builds everything from source, runs pytest and both sign-off runs whole, prints `signoff/pending` and the minutes of each stage, and ends with `N passed, N failed` |
+| `make test` | builds everything from source, runs pytest and both sign-off runs whole, prints `signoff/pending` and the minutes of each stage, and ends with `N passed, N open, N failed`, where a sign-off run ending `SIGNOFF OPEN` counts as open |
 
 `make` creates a virtual environment in `build/venv` from `python3` (with its site
 packages, for `klayout` and `numpy`) and installs javrin there with pytest.
@@ -49,7 +49,7 @@ The kit is found through `$PDK_ROOT` (`sky130A`).
 | `xschem/`, `netlists/` | schematics, and their netlists as xschem writes them (generated, committed) |
 | `benches/` | benches that `signoff` runs |
 | `signoff/` | the sign-off configurations, the locked limits' copy and the pending list |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the cells' reports (`wiring.rst`: the primitives' wiring resistance by hand) |
 
 A schematic draws each transistor finger as its own one-finger instance, repeated,
 with no `m=` and no `nf` above 1. The kit scales a corner's threshold shift by the
@@ -63,8 +63,10 @@ layout scripts join the parallel one-finger instances of a device into its finge
 The primitive test cells are signed off in `signoff/primitives.toml`: nfet_01v8_lvt
 and pfet_01v8_lvt with several fingers and dummies, each at its smallest legal size
 and at the largest finger the generator draws (W 10 um, L 20 um), and an nfet whose
-four terminals rise from li1 to met4 through via stacks. Each has a row that holds
-the drain current of its extracted view within 2 % of its schematic at tt, ss, ff,
-sf and fs. The sensor is not built yet.
+four terminals rise from li1 to met4 through via stacks. They are extracted with wire
+resistance, and their rows hold the drain and source wiring resistance within 3 % of a
+hand calculation, and the extracted drain current within 1 % of the schematic with those
+resistances in series, in triode and in saturation, at tt, ss, ff, sf and fs
+(`doc/wiring.rst`). The sensor is not built yet.
 `signoff/pending` lists every row, cell, primitive and fault not built or not met,
 and `signoff run signoff/tsens.toml` ends `SIGNOFF OPEN` until the list is empty.
