@@ -22,9 +22,13 @@ run exists and passes in CI.
        the 15.5 C trim range.
      - The weights are signed. The canceler is a difference stage, or one buffer
        inverts, and the sizing script writes signed gains.
-     - The canceler's chain test, which checks ``dVOUT/dVA`` and ``dVOUT/dVB`` of the
-       schematic against ``design/sizing.toml`` in sign and magnitude. It is not built
-       yet and comes with the canceler.
+     - The sizing study solves the signed gains by least squares and writes them to
+       ``design/sizing.toml`` (``tests/test_sizing.py`` holds the solve to hand cases,
+       and refuses copies whose shifts are proportional to their slopes). For the
+       chosen cells both gains are negative (``doc/sizing.rst``). The canceler's chain
+       test, which checks ``dVOUT/dVA`` and ``dVOUT/dVB`` of the schematic against
+       ``design/sizing.toml`` in sign and magnitude, is not built yet and comes with the
+       canceler.
    * - 2
      - high
      - The Vth of the native follower moves 28.5 mV at ss and ff and 60.6 mV at sf and
@@ -55,9 +59,11 @@ run exists and passes in CI.
        trim window.
      - The offset table and the area budget are rebuilt from the kit's constants. Area is
        the binding budget.
-     - The 40-sample mismatch runs of each calibrated cell and of the op-amp, compared by
-       hand with ``sqrt(2) A / sqrt(W L)``. They are not built yet and come with the
-       calibrated cells and the op-amp.
+     - For the cells: 40-sample runs of each cell's output against a hand calculation
+       from the kit's constants (1.37 against 1.77 mV, 1.84 against 1.94 mV,
+       ``doc/sizing.rst``), and the rows ``calcell_a_sigma`` and ``calcell_b_sigma`` of
+       ``signoff/tsens.toml``, which hold each cell to 2 mV at VOUT and are unmet. For the
+       op-amp: not built yet.
    * - 5
      - high
      - Resistor-ratio mismatch moves the slope, which a one-point trim cannot correct.
@@ -134,7 +140,9 @@ run exists and passes in CI.
           runs the same deck without the setting (8.5 % lower).
        b. The ``[[rebuilt]]`` entry in ``signoff/primitives.toml``, which compares the
           committed netlists with a fresh xschem run on the CI's clone in another folder.
-       c. Not covered yet. It is left to the sizing study.
+       c. ``doc/sizing.rst`` (the fault ptat_narrow_mp4): zeta of copy B is 0.50, so the
+          fault widens MP4 of B to 64 fingers, and VOUT's slope falls to 2.44 mV/C.
+          The patch comes with the trim bench.
 
 Found while building
 --------------------
@@ -192,8 +200,8 @@ done with each are below. The figures are the review's own probe runs.
      - ``signoff/primitives.toml`` runs all five corners, and ``tests/test_fingers.py``
        bands the ratio at each. Which device each section slows is to be written into
        the sizing study before its corner table is read.
-     - The drain-current rows at sf and fs, and the sf, fs and corner-direction cases of
-       ``tests/test_fingers.py``. The sizing study's note is not written yet.
+     - The wiring rows at sf and fs, the sf, fs and corner-direction cases of
+       ``tests/test_fingers.py``, and the corner directions in ``doc/sizing.rst``.
    * - 14
      - high
      - Each instance draws its own mismatch numbers in netlist order, so a schematic and
@@ -368,3 +376,38 @@ of these tests was run against the mutation and failed, and passes on the fixed 
 The same reading found ``test_absolute_source_is_not_written`` returning early on the
 refusal it always met, so its assertion never ran. It is now two tests, one for the
 refusal and one for a relative source that is written.
+
+Found in the coefficient and sizing studies
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Found
+     - Consequence
+     - Covered by
+   * - No sizing of the cell has zeta above 2 with MP4 saturated at 1.2 V and VCM at
+       half the supply: zeta = 2 puts OUT at 2 VCM = VDD. Of 1740 simulated candidates
+       none had a positive slope.
+     - Both cells are CTAT. The PTAT copy is the one with the larger zeta, and the fault
+       ptat_narrow_mp4 widens its MP4.
+     - ``doc/sizing.rst`` (headroom), from the four searches of ``javrin/sizing.py``.
+   * - The weights null ss and ff but leave 21 C at sf and -18 C at fs, and VOUT leaves
+       its 0.20 to 1.00 V window there by up to 70 mV before trim.
+     - The VOUT window of the signal plan cannot hold at sf and fs with these cells and
+       two weights.
+     - Not covered yet: the ``op`` bench's VOUT window at sf and fs will fail until the
+       canceler or the cells change. Listed as ``unbuilt:case:sf_fs_residual``.
+   * - The cells inside their 2500 um2 line give 2.1 and 3.8 mV of sigma at VOUT, against
+       the plan's 2 mV each. With the ss and ff residual they take 7.15 C of the 7.75 C
+       that the trim-range rule leaves each side.
+     - The other offset lines (op-amps, VbREF, resistors) have almost no room left.
+     - The rows ``calcell_a_sigma`` and ``calcell_b_sigma``, unmet and on the pending
+       list.
+   * - The card's res_xhigh_po body has tc1 = -1.47e-3 - 5e-7 rs, that is -2.47e-3 at
+       the card's 2000 ohm sheet, not the -1.47e-3 the plan quotes. ngspice 45 applies
+       neither to the body.
+     - A design that relies on matched resistor drift sees none in simulation. The side
+       study's subcircuit applies the card's drift.
+     - ``doc/coefficients.rst`` and ``tests/test_coefficients.py``.

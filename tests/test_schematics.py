@@ -56,3 +56,20 @@ def test_command_line_fails_on_bad_schematic(tmp_path):
     assert schematics.main([str(tmp_path), str(tmp_path / "absent.sch")]) == 1
     assert schematics.main([str(tmp_path), str(GOOD)]) == 0
     assert os.path.isfile(tmp_path / "prim_via_stack.spice")
+
+
+def test_written_schematic_netlists_each_pin(tmp_path):
+    from javrin.netlist import read
+    from javrin.xschem import Mos, write
+    devices = [Mos("MP1_0", "pfet_01v8_lvt", {"D": "OUT", "G": "IN", "S": "VDD", "B": "VDD"},
+                   2, 0.5),
+               Mos("MN1_0", "nfet_01v8_lvt", {"D": "OUT", "G": "IN", "S": "VSS", "B": "VSS"},
+                   1, 0.15)]
+    ports = [("VDD", "inout"), ("VSS", "inout"), ("IN", "in"), ("OUT", "out")]
+    schematic, symbol = write(tmp_path, "inverter", ports, devices, "written by a test")
+    assert symbol.read_text().count("B 5 ") == 4
+    cell = read(netlist(schematic, tmp_path / "inverter.spice"), "inverter")
+    assert sorted(cell.ports) == ["IN", "OUT", "VDD", "VSS"]
+    assert cell.instance("XMP1_0").nets == ["OUT", "IN", "VDD", "VDD"]
+    assert cell.instance("XMN1_0").nets == ["OUT", "IN", "VSS", "VSS"]
+    assert cell.instance("XMN1_0").number("l") == 0.15

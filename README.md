@@ -46,10 +46,14 @@ The kit is found through `$PDK_ROOT` (`sky130A`).
 | `javrin/netlist.py`, `javrin/schematics.py` | reading sizes from netlists, and netlisting schematics |
 | `javrin/primitives.py` | the primitive test cells, each built from its netlist |
 | `javrin/spice.py` | the project's own ngspice runs |
+| `javrin/coefficients.py` | the coefficient study: alpha of the lvt devices and v, v' of res_xhigh_po (`doc/coefficients.rst`) |
+| `javrin/sizing.py` | the sizing study of the calibrated cells, the canceler's signed gains and the cells' schematics (`doc/sizing.rst`) |
+| `javrin/xschem.py` | writes xschem schematics and symbols for generated cells |
+| `design/` | `sizing.toml`, written by `python -m javrin.sizing choose`, naming its run |
 | `xschem/`, `netlists/` | schematics, and their netlists as xschem writes them (generated, committed) |
-| `benches/` | benches that `signoff` runs |
+| `benches/` | benches that `signoff` runs: `wiring.py` for the primitives, `calcell.py` for the calibrated cells |
 | `signoff/` | the sign-off configurations, the locked limits' copy and the pending list |
-| `doc/` | the design review table and the cells' reports (`wiring.rst`: the primitives' wiring resistance by hand) |
+| `doc/` | the design review table and the reports: `wiring.rst` (the primitives' wiring resistance by hand), `coefficients.rst`, `sizing.rst` |
 
 A schematic draws each transistor finger as its own one-finger instance, repeated,
 with no `m=` and no `nf` above 1. The kit scales a corner's threshold shift by the
@@ -67,6 +71,17 @@ four terminals rise from li1 to met4 through via stacks. They are extracted with
 resistance, and their rows hold the drain and source wiring resistance within 3 % of a
 hand calculation, and the extracted drain current within 1 % of the schematic with those
 resistances in series, in triode and in saturation, at tt, ss, ff, sf and fs
-(`doc/wiring.rst`). The sensor is not built yet.
+(`doc/wiring.rst`).
+
+The calibrated cells `tsens_calcell_a` and `tsens_calcell_b` are sized and drawn on the
+schematic (`doc/sizing.rst`); their rows in `signoff/tsens.toml` hold the schematic until
+their layouts exist, and their mismatch rows are unmet. The studies run outside CI:
+
+    build/venv/bin/python -m javrin.coefficients --design design/sizing.toml
+    build/venv/bin/python -m javrin.sizing search --output build/sizing/search.json
+    build/venv/bin/python -m javrin.sizing choose build/sizing/search.json
+    build/venv/bin/python -m javrin.sizing schematics && make update-netlists
+
+The rest of the sensor is not built yet.
 `signoff/pending` lists every row, cell, primitive and fault not built or not met,
 and `signoff run signoff/tsens.toml` ends `SIGNOFF OPEN` until the list is empty.
