@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from javrin import netlist, tech
+from javrin.composites import matched_cells, ring_cells
 from javrin.devices import contacts
 from javrin.devices.mos import MosParams, mos
 from javrin.layout import Box, Drawing, new_drawing, new_layout, write_gds
@@ -118,6 +119,8 @@ BUILDERS = {
     **{name: (lambda layout, name=name, model=model: mos_cell(layout, name, model))
        for name, model in MOS_CELLS.items()},
     "prim_via_stack": lambda layout: via_stack_cell(layout, "prim_via_stack"),
+    **ring_cells.CELLS,
+    **matched_cells.CELLS,
 }
 
 

@@ -1,0 +1,2 @@
+# primitive test cells of the guard rings, by cell name: a function of the layout
+CELLS = {}
