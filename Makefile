@@ -6,7 +6,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 PRIMITIVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/prim_*.sch))
-LAYOUTS := $(patsubst %,build/gds/%.gds,$(PRIMITIVES))
+CELLS := tsens_calcell_a tsens_calcell_b
+LAYOUTS := $(patsubst %,build/gds/%.gds,$(PRIMITIVES) $(CELLS))
 JAVRIN := $(wildcard javrin/*.py javrin/*/*.py)
 
 .PHONY: all venv netlists update-netlists gds signoff test pytest clean
@@ -31,8 +32,11 @@ update-netlists: $(NETLISTS)
 
 gds: $(LAYOUTS)
 
-build/gds/%.gds: netlists/%.spice $(JAVRIN) $(VENV)/.done
-	$(PYTHON) -m javrin.primitives build/gds $*
+build/gds/prim_%.gds: netlists/prim_%.spice $(JAVRIN) $(VENV)/.done
+	$(PYTHON) -m javrin.primitives build/gds prim_$*
+
+build/gds/tsens_%.gds: netlists/tsens_%.spice $(JAVRIN) $(VENV)/.done
+	$(PYTHON) -m javrin.cells.build build/gds tsens_$*
 
 signoff: netlists gds
 	signoff run signoff/primitives.toml

@@ -411,3 +411,96 @@ Found in the coefficient and sizing studies
      - A design that relies on matched resistor drift sees none in simulation. The side
        study's subcircuit applies the card's drift.
      - ``doc/coefficients.rst`` and ``tests/test_coefficients.py``.
+
+Review of the sizing study
+--------------------------
+
+The changed plan (both cells CTAT, gains of one sign, the sf and fs residual, the cells'
+mismatch, the fault by widening) was given, with the requirements, to a separate review,
+which ran its own ngspice sweeps of the chosen cells (tt, ss, ff, sf and fs, 40
+mismatch samples at tt and ff, seeds 1 to 40) and worked the rest by hand. Its cases,
+with what covers each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Sev.
+     - Failing case
+     - Fix
+     - Covered by
+   * - high
+     - The trim-range rule fails at ff from the cells alone: code_ideal is 16.00 at tt,
+       21.20 at ss and 5.58 at ff (simulated), and 3 sigma of the cells at VOUT
+       (4.37 mV from the samples) adds 5.79 codes, 15.71 against 15.5. No split of the
+       two gains brings this pair under 15.78 codes.
+     - A lower residual at ff, or a lower level constant, from the canceler and the
+       cells together. The search's score must include the whole chain.
+     - ``unbuilt:case:reach_cells`` on the pending list. The rule itself is checked by
+       ``javrin/reach.py`` once the trim bench exists.
+   * - high
+     - The study's score took half the span of the tt, ss and ff residuals, assuming
+       VbREF can centre the typical code, but V27 is fitted at code 16 on the typical
+       schematic, so the typical code cannot move (4.96 C, not 3.93 C).
+     - The score takes the larger of the ss and ff residuals. The same pair is chosen,
+       at 8.46 C.
+     - ``javrin/sizing.py`` ``pair_score`` and
+       ``tests/test_sizing.py::test_pair_score_takes_the_worse_of_ss_and_ff``.
+   * - high
+     - Gains of one sign leave a level constant of 3.57 V to be built from VbREF: a
+       gain of at least 5.94 on VbREF at 0.6 V, and the canceler's op-amp and the VbREF
+       driver each reach 8.6 mV of sigma at VOUT against the plan's 1.7 and 2 mV (hand).
+     - With one sign, nothing returns current into VbREF, so a tap can drive the
+       canceler directly and the driver and native follower go. The op-amps then need
+       about four times the planned area.
+     - ``unbuilt:case:level_constant``.
+   * - high
+     - The string's ratio error reaches VOUT as 3.57 V times the error: 0.147 % for
+       1000 um2 of res_xhigh_po gives 5.2 mV at VOUT (hand), against the plan's 1 mV line
+       for all resistors.
+     - Add the string to the offset table, and prefer cells whose weighted sum needs a
+       smaller constant.
+     - ``unbuilt:case:string_ratio``.
+   * - high
+     - A unity buffer with an nfet input (10/20, pfet 10/10 load, 1 uA a side) reaches
+       only 0.82 V at ss and -40 C and 0.72 V at sf and -40 C, while cell B's output is
+       0.968 and 0.949 V there; at ss and 27 C buffer B is out of range at the trim
+       point (simulated).
+     - The buffer's top input voltage at every corner and temperature becomes a
+       constraint of the search, or the buffers go and the canceler's resistors load
+       the cells directly.
+     - ``unbuilt:case:buffer_range``, and the op bench's input checks when built.
+   * - medium
+     - The widened-MP4 fault fails the slope only through clipping: at 64 fingers MP4 is
+       out of saturation (margin -0.10 to -0.16 V) and OUT_B sits at 1.16 to 1.18 V, so
+       the 2.44 mV/C is a sum no circuit outputs. Through a clipped buffer the read slope
+       could be 3.0 mV/C and the fault would escape (simulated and hand).
+     - Build the slope fault as the canceler's feedback resistor at 0.6 of its value
+       (slope 2.6 to 2.8 mV/C at every corner, by hand), or require the MP4 version to
+       fail on the real chain at all five corners.
+     - ``unbuilt:fault:ptat_narrow_mp4``, whose reason now names this choice.
+   * - medium
+     - Curvature that differs between corners leaves 1.76 C at ss and 1.64 C at ff after
+       a one-point trim with the readout fitted at tt (simulated), 2.5 times the plan's
+       0.7 C line, and trim_error_tight fails at ss and ff from the cells alone.
+     - Budget 1.8 C for curvature, and put the error after trim at ss and ff into the
+       search's score.
+     - ``unbuilt:case:corner_curvature``.
+   * - medium
+     - At sf and fs the residual (+21.35 and -18.27 C) clamps the code, and VOUT spans
+       0.267 to 1.034 V at sf and 0.191 to 0.904 V at fs after trim, outside its window
+       (simulated).
+     - A target slope of 4.0 mV/C keeps both inside by hand, or a third copy that follows
+       the pfet.
+     - ``unbuilt:case:sf_fs_residual``.
+   * - low
+     - The range of 7.75 C each side assumes an LSB of exactly 0.5 C, the trim_step
+       limit, so any step error fails the row; at 0.45 C the range falls to 6.98 C.
+     - Design the LSB near 0.45 C and budget the range against 6.98 C.
+     - ``unbuilt:case:lsb_margin``.
+
+The review also found the supply current (1.10 to 2.54 uA a cell over the corners) and
+the cells' drawn area (1878 and 2256 um2) inside their lines, the cells' slope spread
+after trim over mismatch small (0.047 C sigma at 125 C), and that samples of A and B run
+with the same seed are correlated (0.66), so sigma at VOUT must not be formed by pairing
+samples by seed.

@@ -51,8 +51,9 @@ file disagree. All figures on this page come from ``design/sizing.toml`` as writ
    build/venv/bin/python -m javrin.sizing search --workers 5 --output build/sizing/search4.json
    build/venv/bin/python -m javrin.sizing choose build/sizing/search4.json
 
-on 2026-12-24 (search 04:19 to 04:25 UTC, choose 04:25 UTC) on commit 6dc7020 with the
-study's files not yet committed, unless a section names another run.
+on 2026-12-24 (search 04:19 to 04:25 UTC on commit 6dc7020 with the study's files not yet
+committed, choose again at 04:43 UTC on commit 89e4266 after the score was corrected; the
+choice did not change), unless a section names another run.
 
 Chosen sizes
 ------------
@@ -168,10 +169,14 @@ within the VA and VB window of 0.45 to 1.00 V, every device has a positive satur
 margin, MP4 keeps V_SD of at least 0.15 V at -40 C, the supply current at tt and 27 C is
 at most 3 uA, and its devices as the generator draws them take at most 2500 um2, the
 plan's line for one cell. Each pair of usable cells gets the signed weights below and a
-score in C: half the span of the residual shifts at tt (zero), ss and ff, because
-VbREF can centre the typical code, plus 3 sigma of the two cells' mismatch at VOUT
-(``sigma_hand`` of each cell times its gain, added in quadrature, over the target slope).
-The pair with the least score is chosen.
+score in C: the larger of the residual shifts at ss and ff, plus 3 sigma of the two
+cells' mismatch at VOUT (``sigma_hand`` of each cell times its gain, added in quadrature,
+over the target slope). The pair with the least score is chosen. V27 is fitted on the
+typical schematic at code 16, so the typical code cannot be moved and the larger
+residual counts whole. Search 4 was first scored by half the span of the tt, ss and ff
+residuals, as if VbREF could centre the typical code. A review showed that the shared
+definitions do not allow that (``doc/design_review.rst``), and the corrected score picks
+the same pair.
 
 .. list-table::
    :header-rows: 1
@@ -199,11 +204,10 @@ The pair with the least score is chosen.
        draw up to 2780 and 3510 um2.
    * - 4
      - 576 (136)
-     - Drawn area at most 2500 um2 a cell, and the score by half span.
-     - 7.15 C, gains -1.5 and -2.1, chosen.
+     - Drawn area at most 2500 um2 a cell.
+     - 8.46 C, gains -1.5 and -2.1, chosen.
 
-Searches 1 to 3 were scored by the larger of the ss and ff residuals plus 3 sigma, and
-their best scores are given that way. The candidates of search 4 are the lists ``MN3``, ``MP3``, ``MIRROR`` and ``STACK`` in
+The candidates of search 4 are the lists ``MN3``, ``MP3``, ``MIRROR`` and ``STACK`` in
 ``javrin/sizing.py``. The earlier lists are recorded in the table only.
 
 Signed weights of the canceler
@@ -333,9 +337,10 @@ gives the largest term in both cells. A longer MN3 with more fingers (0.42 / 20 
 in search 3) cuts its term by 2.5, but its drawn row of 347 um by 2.4 um takes a third of
 the cell's area line. The rows ``calcell_a_sigma`` and ``calcell_b_sigma`` hold the cells
 to 2 mV at VOUT over their gains and stand on ``signoff/pending`` as unmet. With the
-residual at ss and ff, the cells alone use 7.15 C of the 7.75 C that the trim-range rule
-leaves each side of the typical code, before the op-amps, VbREF and the resistors add
-theirs.
+residual at ff, the cells alone use 8.46 C (by the hand sigma) of the 7.75 C that the
+trim-range rule leaves each side of the typical code, before the op-amps, VbREF and the
+resistors add theirs. The trim-range rule is therefore not met by the cells alone
+(``doc/design_review.rst``, review of the sizing study).
 
 Area
 ----
@@ -413,7 +418,11 @@ zeta towards 2 and beyond:
 The patch widens MP4 of B to 64 fingers in the schematic, and therefore in the layout,
 and records zeta before and after. VOUT's slope then falls to 2.44 mV/C at tt with the
 design's gains, below the 3 mV/C of ``spec:slope``. At 16 fingers it would still pass.
-The fault is built with the trim bench, which it needs.
+The fault is built with the trim bench, which it needs. A review of this study found that
+at 64 fingers MP4 leaves saturation and OUT_B sits at 1.16 to 1.18 V, so the chain would
+clip and the fall of VOUT's slope is a sum that no circuit outputs. The fault may instead
+be carried by the canceler's feedback resistor, and the choice is made with the trim
+bench (``doc/design_review.rst``, review of the sizing study).
 
 Not done
 --------

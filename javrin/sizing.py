@@ -321,10 +321,11 @@ def shifts_of(figures: dict) -> dict:
 
 
 def pair_score(first: dict, second: dict, target: float = TARGET_SLOPE):
-    """Weights for one pair, and its trim-range use in C.
+    """Weights for one pair, and its use of the trim range in C.
 
-    VbREF places the typical code, so the residuals at tt (zero), ss and ff use
-    half their span each side, and the cells' mismatch adds 3 sigma.
+    V27 is fitted on the typical schematic at code 16, so the typical code
+    cannot be moved: the larger of the ss and ff residuals counts whole, and
+    the cells' mismatch adds 3 sigma.
     """
     one, two = shifts_of(first), shifts_of(second)
     weights = solve_weights([first["corners"]["tt"]["slope_mv_per_c"],
@@ -333,8 +334,7 @@ def pair_score(first: dict, second: dict, target: float = TARGET_SLOPE):
     sigma = math.hypot(weights.gains[0] * first["sigma_hand_mv"],
                        weights.gains[1] * second["sigma_hand_mv"])
     spread = 3 * sigma / abs(target)
-    levels = (0.0, weights.residual_c["ss"], weights.residual_c["ff"])
-    score = (max(levels) - min(levels)) / 2 + spread
+    score = max(abs(weights.residual_c["ss"]), abs(weights.residual_c["ff"])) + spread
     return score, weights, sigma
 
 

@@ -150,12 +150,11 @@ def shifted(slope, ss, ff, sigma=1.0):
     return result
 
 
-@pytest.mark.parametrize("ss, ff", [(20.0, 5.0), (5.0, 20.0), (-20.0, -5.0)])
-def test_pair_score_spans_tt_ss_and_ff(ss, ff):
+@pytest.mark.parametrize("ss, ff", [(20.0, -5.0), (5.0, -20.0), (-20.0, -5.0)])
+def test_pair_score_takes_the_worse_of_ss_and_ff(ss, ff):
     score, weights, sigma = sizing.pair_score(shifted(-1.0, ss, ff), shifted(-2.0, 3.0, -1.0))
-    levels = [0.0, weights.residual_c["ss"], weights.residual_c["ff"]]
-    assert score == pytest.approx((max(levels) - min(levels)) / 2
-                                  + 3 * sigma / sizing.TARGET_SLOPE)
+    worst = max(abs(weights.residual_c["ss"]), abs(weights.residual_c["ff"]))
+    assert score == pytest.approx(worst + 3 * sigma / sizing.TARGET_SLOPE)
     assert sigma == pytest.approx(math.hypot(*weights.gains))
 
 
