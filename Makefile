@@ -9,8 +9,10 @@ PRIMITIVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/prim_*.sch))
 CELLS := tsens_calcell_a tsens_calcell_b
 LAYOUTS := $(patsubst %,build/gds/%.gds,$(PRIMITIVES) $(CELLS))
 JAVRIN := $(wildcard javrin/*.py javrin/*/*.py)
+# layouts that hold guard rings, each checked by javrin.ringcheck
+RING_CELLS := prim_nfet_ptap_ring prim_pfet_nwell_ring $(CELLS)
 
-.PHONY: all venv netlists update-netlists gds signoff test pytest clean
+.PHONY: all venv netlists update-netlists gds ringcheck signoff test pytest clean
 
 all: netlists gds signoff
 
@@ -37,6 +39,11 @@ build/gds/prim_%.gds: netlists/prim_%.spice $(JAVRIN) $(VENV)/.done
 
 build/gds/tsens_%.gds: netlists/tsens_%.spice $(JAVRIN) $(VENV)/.done
 	$(PYTHON) -m javrin.cells.build build/gds tsens_$*
+
+ringcheck: $(patsubst %,build/gds/%.gds,$(RING_CELLS))
+	@status=0; for cell in $(RING_CELLS); do \
+	    echo "$$cell"; $(PYTHON) -m javrin.ringcheck build/gds/$$cell.gds $$cell || status=1; \
+	done; exit $$status
 
 signoff: netlists gds
 	signoff run signoff/primitives.toml

@@ -210,9 +210,10 @@ done with each are below. The figures are the review's own probe runs.
        (sigma over mean 12.2 % and 13.7 %) but differed by 10 % rms sample by sample.
      - Schematic and extracted views are compared one to one only at corners. Over
        mismatch samples they are compared by mean and sigma.
-     - Not built yet. It binds the carry bench, whose rows run at corners, and every
-       later bench that puts both views side by side. Listed as
-       ``unbuilt:case:sample_order``.
+     - The mirror and pair rows of ``signoff/primitives.toml`` (``doc/matched.rst``):
+       one to one at the five corners, and over 40 samples by mean and sigma of each
+       view against one hand-derived band. The carry bench, whose rows run at corners,
+       and every later bench that puts both views side by side follow the same rule.
    * - 15
      - medium
      - The rule fixes finger W and L within one device only. A native follower of W 100
@@ -221,15 +222,21 @@ done with each are below. The figures are the review's own probe runs.
        finger width carries that offset.
      - Devices that must track share finger W and L, and the netlist check will refuse
        a named group that does not.
-     - Not built yet. It comes with the mirror, the common-centroid pair and the
-       native replica.
+     - ``javrin.composites.matched.read_groups`` and ``shared_size``, with
+       ``test_schematic_groups_are_refused`` and
+       ``test_groups_that_do_not_track_are_refused`` in ``tests/test_mirror.py``
+       and ``test_halves_that_do_not_track_are_refused`` in ``tests/test_pair.py``.
+       The native replica is not built yet.
    * - 16
      - medium
      - Joining parallel instances per device cannot express interleaved fingers of two
        devices (ABBA), a mirror sharing one source row, or dummies tied to a row's
        rail. ``device_params`` refuses a 1:2 mirror.
      - The composites will carry a placement pattern per row and count dummies per row.
-     - Not built yet. It comes with the mirror and the common-centroid pair.
+     - The mirror and pair composites place drain columns by a pattern per row with
+       dummies at every row's end (``doc/matched.rst``), checked finger by finger by
+       ``test_fingers_follow_the_pattern`` in ``tests/test_mirror.py`` and
+       ``tests/test_pair.py``.
    * - 17
      - medium
      - A finger written with drain and source swapped (``S G D B``), as Magic extracts

@@ -52,8 +52,8 @@ file disagree. All figures on this page come from ``design/sizing.toml`` as writ
    build/venv/bin/python -m javrin.sizing choose build/sizing/search4.json
 
 on 2026-12-24 (search 04:19 to 04:25 UTC on commit 6dc7020 with the study's files not yet
-committed, choose again at 04:43 UTC on commit 89e4266 after the score was corrected; the
-choice did not change), unless a section names another run.
+committed, choose again at 04:43 UTC on commit 89e4266 with the corrected score not yet
+committed; the choice did not change), unless a section names another run.
 
 Chosen sizes
 ------------

@@ -61,8 +61,15 @@ label: along a 10 um column it is a third of the column's resistance (current pi
 evenly), and in the W 10 um cells the source rail runs 20.3 um at 0.3 um width from each
 end column to the label at the rail's centre. In the via stack cell the drain adds
 5.2 squares of met2 and the via2 and via3 of its stack, and the source adds about 7
-squares of met1 rail and the via, via2 and via3 of its stack. Terms under 0.5 % of a
-net's total are left out.
+squares of met1 rail and the via, via2 and via3 of its stack. In the two ring cells the
+source rail runs 0.79 um from each end column to the label, 0.33 ohm a side carrying half
+the current. Terms under 0.5 % of a net's total are left out.
+
+The ring cells hold the same device of two fingers, once as an nfet inside a p-tap ring
+and once as a pfet inside an n-well ring, with the ring on the body net B. The body
+carries no current in the bench, so their rows hold the device's wiring with the ring
+drawn around it, and ``python -m javrin.ringcheck`` holds the ring itself (see
+``doc/rings.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +122,18 @@ net's total are left out.
      - 17.4 + 198.8 + 0.65 + 6.82 = 223.7
      - 17.4 + 97.7 + 11.32 = 126.4
      - 224.19, 126.91
+   * - prim_nfet_ptap_ring
+     - 2, 1/0.5
+     - 3, 3
+     - 8.70 + 69.27 = 78.0
+     - 8.70 + 32.38 + 0.16 = 41.2
+     - 78.33, 41.54
+   * - prim_pfet_nwell_ring
+     - 2, 1/0.5
+     - 3, 3
+     - 14.28 + 202.6 = 216.9
+     - 14.28 + 99.05 + 0.16 = 113.5
+     - 217.25, 113.79
 
 The extracted column comes from ``signoff run signoff/primitives.toml`` over tt, ss, ff,
 sf and fs (a range where the corners differ, because the fingers share current slightly

@@ -11,14 +11,8 @@ from javrin.layout import Box, Drawing, new_drawing, new_layout, write_gds
 NETLISTS = Path("netlists")
 
 
-def device_params(subcircuit: netlist.Subcircuit, model: str) -> MosParams:
-    """The fingers of a test cell's one device and its dummies, as MosParams.
-
-    A schematic draws each finger as its own one-finger instance, because
-    the kit scales a corner's threshold shift by the instance's whole W: an
-    nf = 4 instance and the four fingers Magic extracts from its layout
-    differ by up to 30 % in current at ss and ff.
-    """
+def one_finger_devices(subcircuit: netlist.Subcircuit, model: str) -> list[netlist.Instance]:
+    """The instances of a test cell, each of model with four nets, nf = 1 and no m or mult."""
     devices = subcircuit.devices(model)
     if len(devices) != len(subcircuit.instances):
         raise netlist.NetlistError(f"{subcircuit.name}: holds devices other than {model}")
@@ -32,6 +26,18 @@ def device_params(subcircuit: netlist.Subcircuit, model: str) -> MosParams:
         for key in ("m", "mult"):
             if key in device.params and device.number(key) != 1:
                 raise netlist.NetlistError(f"{device.name}: {key} must be 1; repeat the instance")
+    return devices
+
+
+def device_params(subcircuit: netlist.Subcircuit, model: str) -> MosParams:
+    """The fingers of a test cell's one device and its dummies, as MosParams.
+
+    A schematic draws each finger as its own one-finger instance, because
+    the kit scales a corner's threshold shift by the instance's whole W: an
+    nf = 4 instance and the four fingers Magic extracts from its layout
+    differ by up to 30 % in current at ss and ff.
+    """
+    devices = one_finger_devices(subcircuit, model)
     fingers = [device for device in devices if not device.shorted]
     dummies = [device for device in devices if device.shorted]
     if not fingers:

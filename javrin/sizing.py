@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from javrin.devices.mos import MosParams, check
-from javrin.spice import CORNERS, SpiceError, section_lines, simulate
+from javrin.spice import CORNERS, VTH_MISMATCH, SpiceError, section_lines, simulate
 
 VDD = 1.2
 VCM = 0.6
@@ -26,7 +26,7 @@ TARGET_SLOPE = 4.5
 DRAWN_AREA_MAX = 2500.0
 CURRENT_MAX_UA = 3.0
 # the kit's mismatch constants, mV um
-PELGROM = {"nfet_01v8_lvt": 5.456, "pfet_01v8_lvt": 10.89}
+PELGROM = {model: value * 1e3 for model, value in VTH_MISMATCH.items()}
 
 # name: model, drain, gate, source, body
 DEVICES = {

@@ -23,6 +23,11 @@ SPICEINIT = (
 )
 
 SUPPLY = 1.8
+
+# sw_mm_vth0 of the kit's models_global.spice, in V um: the _mm sections shift
+# each instance's threshold by this over sqrt(W L) times a unit gaussian
+VTH_MISMATCH = {"nfet_01v8_lvt": 5.456e-3, "pfet_01v8_lvt": 1.089e-2}
+
 # a hung run is an error, never a result
 SAFETY_TIMEOUT = 900
 

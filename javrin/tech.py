@@ -146,6 +146,7 @@ RULES = {
     "npc.enclosure": 0.10,  # npc around a poly licon (magic out)
     "difftap.8": 0.18,      # nwell around p-diffusion (magic)
     "difftap.10": 0.18,     # nwell around n-tap (magic)
+    "difftap.11": 0.13,     # p-tap to nwell (magic)
     "nsdm.enclosure": 0.125,  # nsdm and psdm around diffusion (magic out)
     "lvtn.4b": 0.18,        # lvtn around an lvt gate (magic out)
 }

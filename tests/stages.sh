@@ -54,6 +54,7 @@ signoff_run() {
 mkdir -p build
 stage netlists make --no-print-directory netlists
 stage layouts make --no-print-directory gds
+stage ringcheck make --no-print-directory ringcheck
 stage pytest "$PYTHON" -m pytest -q -p no:cacheprovider
 stage signoff-primitives signoff_run signoff/primitives.toml
 stage signoff-tsens signoff_run signoff/tsens.toml

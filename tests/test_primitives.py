@@ -155,6 +155,10 @@ def test_normalise_refuses_absolute_path(line):
 
 MOS_LABELS = {"D": 69, "G": 68, "S": 68, "B": 68}
 STACK_LABELS = {"D": 71, "G": 71, "S": 71, "B": 71}
+MATCHED_LABELS = {
+    "prim_nmirror_1to2": {"IN": 68, "OUT": 69, "S": 68, "B": 68},
+    "prim_ncc_pair": dict.fromkeys(["DA", "GA", "DB", "GB", "S", "B"], 70),
+}
 
 
 def test_three_test_cells_are_built():
@@ -180,12 +184,12 @@ def test_build_writes_labelled_cell(name, tmp_path, monkeypatch):
             if shape.is_text():
                 labels.setdefault(shape.text.string, []).append((info.layer, info.datatype,
                                                                  shape.text.trans.disp))
-    assert sorted(labels) == ["B", "D", "G", "S"]
+    assert sorted(labels) == sorted(netlist.read(ROOT / "netlists" / f"{name}.spice", name).ports)
     for text, placed in labels.items():
         assert len(placed) == 1, f"{text}: {placed}"
         layer, datatype, point = placed[0]
         assert 67 <= layer <= 71 and datatype == 5, f"{text} on {layer}/{datatype}"
-        expected = STACK_LABELS if "via_stack" in name else MOS_LABELS
+        expected = MATCHED_LABELS.get(name, STACK_LABELS if "via_stack" in name else MOS_LABELS)
         assert layer == expected[text], f"{text} on {layer}/{datatype}"
         metal = kdb.Region(top.begin_shapes_rec(layout.layer(layer, 20)))
         spot = kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))

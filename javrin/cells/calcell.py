@@ -3,6 +3,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from javrin import netlist, tech
+from javrin.composites.matched import Group
+from javrin.composites.mirror import mirror
+from javrin.composites.rings import nwell_ring, ptap_ring
 from javrin.devices import contacts
 from javrin.devices.mos import MosParams, mos
 from javrin.layout import Box, Drawing, new_drawing
@@ -14,7 +17,8 @@ NETS = ("VSS", "VDD", "VCM", "n1", "OUT", "n2")
 PFETS = ("MP3", "MP4")
 NFETS = ("MN3", "MN5", "MN4")
 ROW_GAP = 1.2
-GROUP_GAP = 3.0
+# room for the p-tap ring, the n-well ring and its well between the groups
+GROUP_GAP = 4.5
 TRUNK_GAP = 1.0
 FINGER = re.compile(r"^X(M[NP]\d+)_\d+$", re.IGNORECASE)
 
@@ -53,46 +57,118 @@ def devices(subcircuit: netlist.Subcircuit) -> dict[str, Device]:
     return found
 
 
+def mirror_unit(layout, name: str, parts: dict) -> tuple[Drawing, Device]:
+    """MP3 and MP4 as one row of shared-diffusion fingers, MP3 the diode."""
+    mp3, mp4 = parts["MP3"], parts["MP4"]
+    for device in (mp3, mp4):
+        if device.params.nf % 2:
+            raise netlist.NetlistError(f"{device.name}: the mirror takes fingers in pairs")
+    groups = {letter: Group(device.params.model, device.params.w, device.params.l,
+                            device.params.nf) for letter, device in (("A", mp3), ("B", mp4))}
+    if mp3.params.nf != mp4.params.nf:
+        raise netlist.NetlistError(f"{name}: the mirror's pattern is drawn for a ratio of 1")
+    # two rows about a common centre halve the row's length
+    columns = mp3.params.nf // 2
+    if columns == 1:
+        pattern = "AB"
+    elif columns % 2 == 0:
+        half = "AB" * (columns // 2)
+        pattern = f"{half}/{half[::-1]}"
+    else:
+        raise netlist.NetlistError(f"{name}: MP3 of {mp3.params.nf} fingers fits no pattern")
+    drawing = mirror(layout, f"{name}_mirror", groups, pattern, 1, diode="A")
+    drawing.ports = {"D": drawing.ports.pop("DB"), "G": drawing.ports.pop("G"),
+                     "S": drawing.ports.pop("S"), "B": drawing.ports.pop("B")}
+    nets = {"D": mp4.nets["D"], "G": mp3.nets["G"], "S": mp4.nets["S"], "B": mp4.nets["B"]}
+    if mp3.nets["D"] != mp3.nets["G"] or mp3.nets["G"] != mp4.nets["G"]:
+        raise netlist.NetlistError(f"{name}: MP3 and MP4 are not a mirror")
+    return drawing, Device("MP3+MP4", mp4.params, nets)
+
+
 def calcell(layout, name: str) -> Drawing:
     subcircuit = netlist.read(NETLISTS / f"{name}.spice", name)
     parts = devices(subcircuit)
     top = new_drawing(layout, name)
 
-    # rows from the bottom: the nfets, then the pfets above them
+    # rows from the bottom: the nfets, then the mirror above them
+    units = []
+    for device_name in reversed(NFETS):
+        device = parts[device_name]
+        units.append((mos(layout, f"{name}_{device_name.lower()}", device.params), device))
+    units.append(mirror_unit(layout, name, parts))
     placed = []
     y = 0.0
-    for device_name in tuple(reversed(NFETS)) + PFETS:
-        if device_name == PFETS[0]:
+    for drawing, device in units:
+        if device.name.startswith("MP"):
             y += GROUP_GAP - ROW_GAP
-        device = parts[device_name]
-        drawing = mos(layout, f"{name}_{device_name.lower()}", device.params)
         frame = drawing.bbox()
         ports = top.place(drawing, -frame.x0, y - frame.y0)
         placed.append((device, ports, frame.moved(-frame.x0, y - frame.y0)))
         y += frame.height + ROW_GAP
-
-    # one n-well over both pfets, so their wells merge
-    wells = [frame for device, _, frame in placed if device.name in PFETS]
-    well = wells[0].union(wells[1])
-    top.box("nwell", well)
 
     # a met3 trunk for each net, right of the rows
     side = contacts.stack_footprint("met1", "met3")
     right = max(frame.x1 for _, _, frame in placed) + TRUNK_GAP
     pitch = side + tech.SPACE["met3"] + 0.2
     trunks = {net: right + index * pitch for index, net in enumerate(NETS)}
+    edge = trunks[NETS[-1]] + side
+
+    # a p-tap ring around the nfets and an n-well ring around the pfets, trunks inside
+    groups = {}
+    for kind in ("n", "p"):
+        frames = [frame for device, _, frame in placed if device.name[1] == kind.upper()]
+        box = frames[0]
+        for frame in frames[1:]:
+            box = box.union(frame)
+        groups[kind] = Box(box.x0, box.y0, edge, box.y1)
+    rings = {}
+    for kind, make, net in (("n", ptap_ring, "VSS"), ("p", nwell_ring, "VDD")):
+        guard = make(layout, f"{name}_{kind}ring", groups[kind], net)
+        rings[net] = top.place(guard, 0.0, 0.0)[net][0]
+
     reach = {net: [] for net in NETS}
+    high = contacts.stack_footprint("met3", "met4")
     for device, ports, _ in placed:
+        # met4 tracks, one a strap, each inside its strap and a pitch above the last
+        tracks = {}
+        last = -float("inf")
+        straps = sorted((ports[terminal][0].box.y1, terminal) for terminal in device.nets
+                        if ports[terminal][0].layer == "met3")
+        for _, terminal in straps:
+            box = ports[terminal][0].box
+            cy = tech.snap(max(box.y0 + high / 2, last + high + tech.SPACE["met4"]))
+            if cy + high / 2 > box.y1:
+                raise ValueError(f"{device.name}: no met4 track fits strap {terminal}")
+            tracks[terminal] = last = cy
         for terminal, net in device.nets.items():
             if net not in trunks:
                 raise netlist.NetlistError(f"{device.name}: net {net} has no trunk")
             port = ports[terminal][0]
             x = trunks[net]
-            cy = tech.snap(port.box.center[1])
-            top.rect(port.layer, port.box.x1 - 0.01, port.box.y0, x + side / 2, port.box.y1)
-            stack = Box(x, tech.snap(cy - side / 2), x + side, tech.snap(cy - side / 2) + side)
-            contacts.via_stack(top, port.layer, "met3", stack)
+            if port.layer == "met3":
+                # a strap beside stacked rows: over the other straps on met4, a track a net
+                cy = tracks[terminal]
+                start = Box(port.box.x0, tech.snap(cy - high / 2), port.box.x0 + high,
+                            tech.snap(cy - high / 2) + high)
+                contacts.via_stack(top, "met3", "met4", start)
+                top.rect("met4", start.x0, start.y0, x + side, start.y1)
+                stack = Box(x, start.y0, x + side, start.y1)
+                contacts.via_stack(top, "met3", "met4", stack)
+            else:
+                cy = tech.snap(port.box.center[1])
+                top.rect(port.layer, port.box.x1 - 0.01, port.box.y0, x + side / 2, port.box.y1)
+                stack = Box(x, tech.snap(cy - side / 2), x + side, tech.snap(cy - side / 2) + side)
+                contacts.via_stack(top, port.layer, "met3", stack)
             reach[net].append(stack)
+
+    # each ring joins its net's trunk where the trunk crosses the ring's bottom side
+    for net, port in rings.items():
+        x = trunks[net]
+        cy = tech.snap(port.box.center[1])
+        stack = Box(x, tech.snap(cy - side / 2), x + side, tech.snap(cy - side / 2) + side)
+        contacts.via_stack(top, "met1", "met3", stack)
+        reach[net].append(stack)
+
     for net, stacks in reach.items():
         if not stacks:
             continue

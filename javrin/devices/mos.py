@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from javrin import tech
 from javrin.devices import contacts
-from javrin.layout import Box, Drawing, new_drawing
+from javrin.layout import Box, Drawing, new_drawing, new_layout
 
 
 @dataclass(frozen=True)
@@ -31,6 +31,8 @@ SD_WIDTH = 0.29
 # poly strap above the diffusion, holding one licon row (licon.8a each side)
 STRAP_GAP = 0.25
 STRAP_HEIGHT = 0.33
+# straps of another gate net sit one level higher (poly.2 between the straps)
+LEVEL_PITCH = 0.55
 # dummy gate contact pad below the diffusion
 PAD_GAP = 0.25
 # source rail below the diffusion
@@ -188,7 +190,6 @@ def mos(layout, name: str, params: MosParams) -> Drawing:
     Ports: D (met2), G (met1), S (met1) and B (met1 over the tap below).
     """
     check(params)
-    flavour = params.flavour
     drawing = new_drawing(layout, name)
 
     # active island
@@ -226,22 +227,185 @@ def mos(layout, name: str, params: MosParams) -> Drawing:
     drain_bus = drawing.box("met2", stretch(drain_bus, MIN_RUN, False))
     drawing.port("D", "met2", drain_bus)
 
-    # dummies, each a one-finger island with all terminals on the body
+    # dummies and body
+    dummy_x, dummy_li = draw_dummies(drawing, params, 0.0, regions[-1].x1)
+    x_min = min([0.0] + [x0 for x0, _ in dummy_x])
+    x_max = max([regions[-1].x1] + [x1 for _, x1 in dummy_x])
+    y_bottom = min(rail.y0, -PAD_GAP - STRAP_HEIGHT - tech.RULES["npc.enclosure"])
+    draw_body(drawing, params, x_min, x_max, y_bottom, params.w + STRAP_GAP + STRAP_HEIGHT,
+              dummy_li)
+    return drawing
+
+
+def mos_row(layout, name: str, params: MosParams, columns: list[tuple[str, str]],
+            diode: tuple[str, ...] = ()) -> Drawing:
+    """A row of drain columns on one island, sharing one source, with end dummies and a body tie.
+
+    A column is the two fingers either side of one drain region, given as
+    (gate port, drain port); params.nf must be twice the number of columns.
+    Each gate net gets its own level of poly straps above the island and a
+    met1 bus there, so columns of different gates can alternate. Each drain
+    net gets its own met2 track across the drain stripes. The drains named in
+    diode are joined in met1 to their columns' gate, which must be on the
+    first level, and get no track and no port of their own.
+
+    Ports: each gate (met1), each other drain (met2), S (met1) and B (met1).
+    """
+    gate_names, drain_names, tracks = row_plan(name, params, columns, diode)
+    level = {gate: index for index, gate in enumerate(gate_names)}
+
+    drawing = new_drawing(layout, name)
+    strap_y0 = [round(params.w + STRAP_GAP + index * LEVEL_PITCH, 4)
+                for index in range(len(gate_names))]
+    top = strap_y0[-1] + STRAP_HEIGHT
+
+    # active island, each gate up to its own level
+    drawing.rect("diff", 0.0, 0.0, island_width(params, params.nf), params.w)
+    regions = sd_regions(params, 0.0)
+    gate_list = gates(params, 0.0)
+    for index, (left, right) in enumerate(gate_list):
+        gate = columns[index // 2][0]
+        drawing.rect("poly", left, -tech.RULES["poly.8"], right,
+                     strap_y0[level[gate]] + STRAP_HEIGHT)
+
+    # one strap over each run of columns with the same gate, one met1 bus per gate
+    gate_li = {}
+    start = 0
+    while start < len(columns):
+        stop = start
+        while stop + 1 < len(columns) and columns[stop + 1][0] == columns[start][0]:
+            stop += 1
+        gate = columns[start][0]
+        fingers = gate_list[2 * start:2 * stop + 2]
+        centres = [(left + right) / 2 for left, right in fingers]
+        _, li = poly_contact_row(drawing, centres, strap_y0[level[gate]], fingers[0][0],
+                                 fingers[-1][1])
+        gate_li.setdefault(gate, []).append(li)
+        start = stop + 1
+    gate_bus = {}
+    for gate, boxes in gate_li.items():
+        bus = contacts.cut_extent([contacts.li_to_met1(drawing, li, vertical=False)
+                                   for li in boxes])
+        gate_bus[gate] = drawing.box("met1", stretch(bus, MIN_RUN, False))
+        drawing.port(gate, "met1", gate_bus[gate])
+    # separate npc openings of two levels would sit closer than npc.2
+    if len(gate_names) > 1:
+        every_li = contacts.cut_extent([li for boxes in gate_li.values() for li in boxes])
+        drawing.box("npc", every_li.grow(tech.RULES["npc.enclosure"]))
+
+    # sources down to the rail
+    rail_y0, rail_y1 = RAIL_TOP - RAIL_HEIGHT, RAIL_TOP
+    source_x = []
+    stripes = {}
+    for index, region in enumerate(regions):
+        _, met1 = sd_contact(drawing, region)
+        if index % 2 == 0:
+            drawing.rect("met1", met1.x0, rail_y1 - 0.01, met1.x1, met1.y0 + 0.01)
+            source_x.append((met1.x0, met1.x1))
+        else:
+            stripes.setdefault(columns[index // 2][1], []).append(met1)
+    rail = drawing.rect("met1", source_x[0][0], rail_y0, source_x[-1][1], rail_y1)
+    drawing.port("S", "met1", rail)
+
+    # drains: one met2 track each, the first at the top
+    via = tech.CUT_RULES["via"]
+    for drain, y0 in zip(drain_names, tracks):
+        cuts = []
+        for met1 in stripes[drain]:
+            x0 = on_grid(met1.center[0] - via.size / 2)
+            cuts.append(drawing.rect("via", x0, y0, x0 + via.size, y0 + via.size))
+        bus = contacts.cut_extent(cuts).grow(via.above_end, via.above)
+        drawing.port(drain, "met2", drawing.box("met2", stretch(bus, MIN_RUN, False)))
+
+    # diode drains run up in met1 into the first gate bus
+    for drain in diode:
+        gate = next(gate for gate, other in columns if other == drain)
+        for met1 in stripes[drain]:
+            drawing.rect("met1", met1.x0, met1.y1 - 0.01, met1.x1, gate_bus[gate].y0 + 0.01)
+
+    # dummies and body
+    dummy_x, dummy_li = draw_dummies(drawing, params, 0.0, regions[-1].x1)
+    x_min = min([0.0] + [x0 for x0, _ in dummy_x])
+    x_max = max([regions[-1].x1] + [x1 for _, x1 in dummy_x])
+    y_bottom = min(rail.y0, -PAD_GAP - STRAP_HEIGHT - tech.RULES["npc.enclosure"])
+    draw_body(drawing, params, x_min, x_max, y_bottom, top, dummy_li)
+    return drawing
+
+
+def row_plan(name: str, params: MosParams, columns: list[tuple[str, str]],
+             diode: tuple[str, ...] = ()) -> tuple[list[str], list[str], list[float]]:
+    """Check a row for mos_row without drawing it.
+
+    Returns the gate names by level, the drain names by track and the lower
+    edges of the tracks' vias.
+    """
+    check(params)
+    if not columns:
+        raise SizeError(f"{name}: a row needs at least one drain column")
+    if params.nf != 2 * len(columns):
+        raise SizeError(f"{name}: {len(columns)} drain columns hold {2 * len(columns)} fingers, "
+                        f"not nf = {params.nf}")
+    gate_names = list(dict.fromkeys(gate for gate, _ in columns))
+    drain_names = list(dict.fromkeys(drain for _, drain in columns if drain not in diode))
+    names = gate_names + drain_names + list(diode) + ["S", "B"]
+    if len(set(names)) != len(names):
+        raise SizeError(f"{name}: gate and drain ports must differ from each other and from S "
+                        f"and B: {' '.join(names)}")
+    level = {gate: index for index, gate in enumerate(gate_names)}
+    for drain in diode:
+        tied = {gate for gate, other in columns if other == drain}
+        if not tied:
+            raise SizeError(f"{name}: diode drain {drain} has no column")
+        if len(tied) > 1 or level[tied.pop()] != 0:
+            raise SizeError(f"{name}: diode drain {drain} must sit under the first gate only")
+    return gate_names, drain_names, drain_tracks(params, len(drain_names), name)
+
+
+def drain_tracks(params: MosParams, count: int, name: str) -> list[float]:
+    """Lower edges of the vias of count drain tracks, the first at the top of the stripes.
+
+    The drain stripe is worked out on a scratch layout, so that a refusal
+    leaves the caller's layout untouched.
+    """
+    scratch = new_drawing(new_layout(), "scratch")
+    _, stripe = sd_contact(scratch, Box(0.0, 0.0, SD_WIDTH, params.w))
+    via = tech.CUT_RULES["via"]
+    if count <= 1:
+        y0 = on_grid(min(stripe.center[1], stripe.y1 - via.below_end - via.size / 2)
+                     - via.size / 2)
+        return [max(y0, stripe.y0 + via.below_end)]
+    pitch = via.size + 2 * via.above + tech.SPACE["met2"]
+    first = on_grid(stripe.y1 - via.below_end - via.size)
+    room = int((first - stripe.y0 - via.below_end) / pitch + 1e-6) + 1
+    if count > room:
+        raise SizeError(f"{name}: W = {params.w} um leaves room for {room} drain buses, "
+                        f"not {count}; use wider fingers")
+    return [round(first - index * pitch, 4) for index in range(count)]
+
+
+def draw_dummies(drawing: Drawing, params: MosParams, left: float,
+                 right: float) -> tuple[list[tuple[float, float]], list[Box]]:
+    """params.dummies one-finger islands beyond each end of the island from left to right.
+
+    Returns the x extent of each dummy island and its li1 stripes, which the
+    body tie later runs down to, so every terminal sits on the body.
+    """
     dummy_width = island_width(params, 1)
     dummy_li = []
     dummy_x = []
     for side in range(params.dummies):
-        left_x = -(side + 1) * (dummy_width + ISLAND_GAP)
-        right_x = regions[-1].x1 + ISLAND_GAP + side * (dummy_width + ISLAND_GAP)
+        left_x = left - (side + 1) * (dummy_width + ISLAND_GAP)
+        right_x = right + ISLAND_GAP + side * (dummy_width + ISLAND_GAP)
         for x0 in (left_x, right_x):
             dummy_x.append((x0, x0 + dummy_width))
             sub_regions, sub_gates = draw_island(drawing, params, x0, 1,
                                                  params.w + tech.RULES["poly.8"])
-            left, right = sub_gates[0]
+            gate_left, gate_right = sub_gates[0]
             pad_y1 = -PAD_GAP
             pad_y0 = pad_y1 - STRAP_HEIGHT
-            drawing.rect("poly", left, pad_y0, right, 0.0)
-            _, pad_li = poly_contact_row(drawing, [(left + right) / 2], pad_y0, left, right)
+            drawing.rect("poly", gate_left, pad_y0, gate_right, 0.0)
+            _, pad_li = poly_contact_row(drawing, [(gate_left + gate_right) / 2], pad_y0,
+                                         gate_left, gate_right)
             stripes = []
             for region in sub_regions:
                 cuts = contacts.diff_contact(drawing, region.grow(-tech.RULES["licon.5c"]))
@@ -249,10 +413,13 @@ def mos(layout, name: str, params: MosParams) -> Drawing:
             bar = Box(stripes[0].x0, pad_li.y0, stripes[-1].x1, pad_li.y1)
             drawing.box("li1", bar)
             dummy_li.extend(stripes)
+    return dummy_x, dummy_li
 
-    x_min = min([0.0] + [x0 for x0, _ in dummy_x])
-    x_max = max([regions[-1].x1] + [x1 for _, x1 in dummy_x])
-    y_bottom = min(rail.y0, -PAD_GAP - STRAP_HEIGHT - tech.RULES["npc.enclosure"])
+
+def draw_body(drawing: Drawing, params: MosParams, x_min: float, x_max: float, y_bottom: float,
+              top: float, dummy_li: list[Box]):
+    """Implants over the islands, the body tie below y_bottom and, for a pfet, the n-well up to top."""
+    flavour = params.flavour
 
     # implant and threshold markers over the islands
     implant = "nsdm" if flavour.channel == "n" else "psdm"
@@ -268,9 +435,8 @@ def mos(layout, name: str, params: MosParams) -> Drawing:
     for stripe in dummy_li:
         drawing.rect("li1", stripe.x0, tie_li.y0, stripe.x1, stripe.y1)
     if flavour.channel == "p":
-        well = Box(x_min, tie.y0, x_max, params.w + STRAP_GAP + STRAP_HEIGHT)
+        well = Box(x_min, tie.y0, x_max, top)
         drawing.box("nwell", well.grow(max(tech.RULES["difftap.8"], tech.RULES["difftap.10"])))
-    return drawing
 
 
 def tap_strip(drawing: Drawing, tap: Box, tap_type: str, name: str = "B") -> Box:

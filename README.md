@@ -13,7 +13,7 @@ of Calibrated On-Chip Temperature Sensor With Process Compensation for HV Chips*
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists from `xschem/` and the layouts, then runs `signoff run` on `signoff/primitives.toml` and `signoff/tsens.toml` |
-| `make test` | builds everything from source, runs pytest and both sign-off runs whole, prints `signoff/pending` and the minutes of each stage, and ends with `N passed, N open, N failed`, where a sign-off run ending `SIGNOFF OPEN` counts as open |
+| `make test` | builds everything from source, checks the guard rings (`make ringcheck`), runs pytest and both sign-off runs whole, prints `signoff/pending` and the minutes of each stage, and ends with `N passed, N open, N failed`, where a sign-off run ending `SIGNOFF OPEN` counts as open |
 
 `make` creates a virtual environment in `build/venv` from `python3` (with its site
 packages, for `klayout` and `numpy`) and installs javrin there with pytest.
@@ -43,17 +43,20 @@ The kit is found through `$PDK_ROOT` (`sky130A`).
 |---|---|
 | `javrin/tech.py` | layers by GDS number, and the rules the generators draw to under the kit's rule names |
 | `javrin/devices/` | contact arrays and via stacks (`contacts.py`), nfet_01v8_lvt and pfet_01v8_lvt with fingers, dummies and a body tie (`mos.py`) |
+| `javrin/composites/mirror.py`, `pair.py`, `matched.py` | current mirrors and common-centroid pairs of one-finger devices interleaved by a pattern, with rows from `mos.py`'s `mos_row` (`doc/matched.rst`) |
+| `javrin/composites/rings.py`, `javrin/ringcheck.py` | p-tap and n-well guard rings, and the check that every ring in a layout is closed (`doc/rings.rst`) |
 | `javrin/netlist.py`, `javrin/schematics.py` | reading sizes from netlists, and netlisting schematics |
 | `javrin/primitives.py` | the primitive test cells, each built from its netlist |
 | `javrin/spice.py` | the project's own ngspice runs |
 | `javrin/coefficients.py` | the coefficient study: alpha of the lvt devices and v, v' of res_xhigh_po (`doc/coefficients.rst`) |
 | `javrin/sizing.py` | the sizing study of the calibrated cells, the canceler's signed gains and the cells' schematics (`doc/sizing.rst`) |
 | `javrin/xschem.py` | writes xschem schematics and symbols for generated cells |
+| `javrin/cells/` | the sensor's cells, placement and wiring only (`calcell.py`; `python -m javrin.cells.build`) |
 | `design/` | `sizing.toml`, written by `python -m javrin.sizing choose`, naming its run |
 | `xschem/`, `netlists/` | schematics, and their netlists as xschem writes them (generated, committed) |
-| `benches/` | benches that `signoff` runs: `wiring.py` for the primitives, `calcell.py` for the calibrated cells |
+| `benches/` | benches that `signoff` runs: `wiring.py` for the primitives, `mirror.py` and `pair_offset.py` for the matched cells, `calcell.py` for the calibrated cells |
 | `signoff/` | the sign-off configurations, the locked limits' copy and the pending list |
-| `doc/` | the design review table and the reports: `wiring.rst` (the primitives' wiring resistance by hand), `coefficients.rst`, `sizing.rst` |
+| `doc/` | the design review table and the reports: `wiring.rst` (the primitives' wiring resistance by hand), `matched.rst`, `rings.rst`, `coefficients.rst`, `sizing.rst`, `calcell.rst` |
 
 A schematic draws each transistor finger as its own one-finger instance, repeated,
 with no `m=` and no `nf` above 1. The kit scales a corner's threshold shift by the
@@ -71,11 +74,16 @@ four terminals rise from li1 to met4 through via stacks. They are extracted with
 resistance, and their rows hold the drain and source wiring resistance within 3 % of a
 hand calculation, and the extracted drain current within 1 % of the schematic with those
 resistances in series, in triode and in saturation, at tt, ss, ff, sf and fs
-(`doc/wiring.rst`).
+(`doc/wiring.rst`). A 1:2 nfet mirror and an ABBA over BAAB nfet pair hold the mirror's
+extracted ratio within 1 % of the schematic at every corner, and the ratio's and the
+offset's mean and sigma over 40 mismatch samples, on both views, to a hand calculation
+from the kit's mismatch constant (`doc/matched.rst`).
 
-The calibrated cells `tsens_calcell_a` and `tsens_calcell_b` are sized and drawn on the
-schematic (`doc/sizing.rst`); their rows in `signoff/tsens.toml` hold the schematic until
-their layouts exist, and their mismatch rows are unmet. The studies run outside CI:
+The calibrated cells `tsens_calcell_a` and `tsens_calcell_b` are sized (`doc/sizing.rst`)
+and laid out with their mirror and guard rings (`doc/calcell.rst`). `signoff/tsens.toml`
+checks them with DRC, LVS, extraction, their own rows on the extracted view and the fault
+broken_guard_ring; their slope, window and V_SD rows are met, and their mismatch rows are
+unmet and stand on `signoff/pending`. The studies run outside CI:
 
     build/venv/bin/python -m javrin.coefficients --design design/sizing.toml
     build/venv/bin/python -m javrin.sizing search --output build/sizing/search.json
