@@ -3,8 +3,8 @@ import sys
 from pathlib import Path
 
 from javrin import netlist, tech
-from javrin.composites import matched_cells, ring_cells
-from javrin.devices import contacts
+from javrin.composites import matched_cells, passive_cells, ring_cells
+from javrin.devices import contacts, native_cells
 from javrin.devices.mos import MosParams, mos
 from javrin.layout import Box, Drawing, new_drawing, new_layout, write_gds
 
@@ -127,6 +127,8 @@ BUILDERS = {
     "prim_via_stack": lambda layout: via_stack_cell(layout, "prim_via_stack"),
     **ring_cells.CELLS,
     **matched_cells.CELLS,
+    **passive_cells.CELLS,
+    **native_cells.CELLS,
 }
 
 
