@@ -314,8 +314,10 @@ I ((1 + gmbs5/gm5) / gm4 + 1 / gm5) for MN3, MP3 and MP4.
      - 1.84 mV
 
 The hand calculation lies 29 % and 5 % above the samples, inside a factor of 2 each way.
-signoff's own 40 samples of the schematic rows (``calcell_a_sigma``, ``calcell_b_sigma``)
-gave the same 1.368 and 1.842 mV.
+signoff's own 40 samples of the rows ``calcell_a_sigma`` and ``calcell_b_sigma`` on the
+schematic, in a run of ``signoff run signoff/tsens.toml`` at 04:26 UTC before the layouts
+existed, gave the same 1.368 and 1.842 mV. The extracted views give 1.72 and 1.91 mV
+(``doc/calcell.rst``), from other draws, since their instances come in another order.
 
 The cells' lines of the plan's offset table become:
 
