@@ -11,8 +11,10 @@ LAYOUTS := $(patsubst %,build/gds/%.gds,$(PRIMITIVES) $(CELLS))
 JAVRIN := $(wildcard javrin/*.py javrin/*/*.py)
 # layouts that hold guard rings, each checked by javrin.ringcheck
 RING_CELLS := prim_nfet_ptap_ring prim_pfet_nwell_ring $(CELLS)
+# layouts that hold res_xhigh_po, each checked by javrin.reslength against its netlist
+RES_CELLS := prim_res_xhigh_po_min prim_res_xhigh_po_chain prim_res_array
 
-.PHONY: all venv netlists update-netlists gds ringcheck signoff test pytest clean
+.PHONY: all venv netlists update-netlists gds ringcheck reslength signoff test pytest clean
 
 all: netlists gds signoff
 
@@ -43,6 +45,11 @@ build/gds/tsens_%.gds: netlists/tsens_%.spice $(JAVRIN) $(VENV)/.done
 ringcheck: $(patsubst %,build/gds/%.gds,$(RING_CELLS))
 	@status=0; for cell in $(RING_CELLS); do \
 	    echo "$$cell"; $(PYTHON) -m javrin.ringcheck build/gds/$$cell.gds $$cell || status=1; \
+	done; exit $$status
+
+reslength: $(patsubst %,build/gds/%.gds,$(RES_CELLS))
+	@status=0; for cell in $(RES_CELLS); do \
+	    echo "$$cell"; $(PYTHON) -m javrin.reslength build/gds/$$cell.gds netlists/$$cell.spice $$cell || status=1; \
 	done; exit $$status
 
 signoff: netlists gds

@@ -71,9 +71,12 @@ run exists and passes in CI.
        and the mean plus 3 sigma of the trimmed error reaches about 4.5 C.
      - Unit resistors of about 70 um2 of body (0.55 %) are placed in arrays, and the
        error budget carries a resistor-ratio line.
-     - The spread of ``trim.slope_mv_per_c`` over 40 samples, compared by hand with
-       1.92 sigma_R, and a ratio row on the resistor array primitive. They are not built
-       yet and come with the resistor array and the trim bench.
+     - The ratio rows of ``prim_res_array`` in ``signoff/primitives.toml``:
+       ``res_array_ratio_sigma`` and its schematic twin hold the sigma of the 1:4 ratio
+       over 40 mismatch samples to 0.7 to 1.4 times the hand calculation from the kit's
+       4.64 % um (0.0379 extracted and 0.0385 on the schematic against 0.0350,
+       ``doc/resistors.rst``). The spread of ``trim.slope_mv_per_c`` against 1.92
+       sigma_R is not built yet and comes with the trim bench.
    * - 6
      - high
      - CI was planned for 45 minutes on 8 cores against a 2-hour limit. The
@@ -100,9 +103,13 @@ run exists and passes in CI.
      - ``carry`` is a command bench with two separate ngspice runs that prints both probe
        voltages. ``javrin.reslength`` compares each drawn res_xhigh_po body with the
        netlist.
-     - The carry bench, whose two probe voltages must differ on a clean copy, and the
-       reslength check, which must fail on the ``long_gain_resistor`` fault. They are not
-       built yet and come with the carry bench, the reslength check and the faults.
+     - ``python -m javrin.reslength`` (``make reslength`` and its stage in
+       ``make test``), with its tests in ``tests/test_reslength.py``, and the
+       ``long_array_unit`` fault of ``signoff/primitives.toml``: one unit of
+       ``prim_res_array`` drawn 0.15 um long passes LVS and fails reslength
+       (``doc/resistors.rst``). The carry bench, whose two probe voltages must differ
+       on a clean copy, and the ``long_gain_resistor`` fault are not built yet and come
+       with the canceler and the carry bench.
    * - 9
      - medium
      - A short across one of the 31 string segments leaves the largest step unchanged,
@@ -201,7 +208,8 @@ done with each are below. The figures are the review's own probe runs.
        bands the ratio at each. Which device each section slows is to be written into
        the sizing study before its corner table is read.
      - The wiring rows at sf and fs, the sf, fs and corner-direction cases of
-       ``tests/test_fingers.py``, and the corner directions in ``doc/sizing.rst``.
+       ``tests/test_fingers.py``, and the corner directions in ``doc/sizing.rst`` and,
+       for the native, in ``doc/native.rst``.
    * - 14
      - high
      - Each instance draws its own mismatch numbers in netlist order, so a schematic and
@@ -248,7 +256,9 @@ done with each are below. The figures are the review's own probe runs.
      - For the native nfet_03v3_nvt, ``nf=4`` and four fingers differ by 1.4 % even at
        tt, and four fingers have 18 % more mismatch sigma than one ``nf=4`` instance.
      - The native generator is built under the same rule.
-     - Not built yet. A native case joins ``tests/test_fingers.py`` with its generator.
+     - ``tests/test_fingers.py::test_native_corner_shift_follows_instance_width`` (nf=4
+       over four fingers of W 2 um, L 0.9 um, from 0.945 at sf to 1.220 at fs), and the
+       follower rows of ``signoff/primitives.toml`` (``doc/native.rst``).
    * - 19
      - low
      - ``mult=4`` alone was accepted and drawn as one finger, halving the simulated

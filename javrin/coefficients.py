@@ -21,6 +21,8 @@ CURRENT_PER_SQUARE = 100e-9
 SWEEP_STEP = 0.001
 METHODS = ("current", "bsim")
 
+# the study's devices; the native has no bin beyond L 0.9 um
+MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 WIDTHS = (1.0, 2.0, 4.0)
 LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
 CORNER_SIZE = (2.0, 2.0)
@@ -595,7 +597,7 @@ def design_sizes(path) -> list[Size]:
 
 def report(folder=None, design=None) -> str:
     out = []
-    sizes = [Size(model, w, l) for model in FLAVOURS for w in WIDTHS for l in LENGTHS]
+    sizes = [Size(model, w, l) for model in MODELS for w in WIDTHS for l in LENGTHS]
     if design is not None:
         sizes += [size for size in design_sizes(design) if size not in sizes]
 
@@ -617,7 +619,7 @@ def report(folder=None, design=None) -> str:
 
     # alpha over corners
     rows = []
-    for model in FLAVOURS:
+    for model in MODELS:
         size = Size(model, *CORNER_SIZE)
         for section in spice.CORNERS:
             if section == "tt":

@@ -35,6 +35,9 @@ LAYERS = {
         Layer("nsdm", 93, 44),
         Layer("psdm", 94, 20),
         Layer("lvtn", 125, 44),
+        Layer("hvi", 75, 20),
+        Layer("lvid", 81, 60),
+        Layer("hvntm", 125, 20),
         Layer("li1", 67, 20, 5, 16),
         Layer("mcon", 67, 44),
         Layer("met1", 68, 20, 5, 16),
@@ -44,6 +47,9 @@ LAYERS = {
         Layer("met3", 70, 20, 5, 16),
         Layer("via3", 70, 44),
         Layer("met4", 71, 20, 5, 16),
+        Layer("capm", 89, 44),
+        Layer("polyres", 66, 13),
+        Layer("urpm", 79, 20),
         Layer("prbndry", 235, 4),
     )
 }
@@ -103,6 +109,8 @@ WIDTH = {
     "psdm": 0.38,    # psdm.2
     "lvtn": 0.38,    # lvtn.1a
     "npc": 0.27,     # npc.1
+    "hvi": 0.60,     # hvi.1
+    "hvntm": 0.70,   # hvntm.1
 }
 
 # all from the deck
@@ -120,6 +128,8 @@ SPACE = {
     "psdm": 0.38,    # psdm.1
     "lvtn": 0.38,    # lvtn.2
     "npc": 0.27,     # npc.2
+    "hvi": 0.70,     # hvi.2a
+    "hvntm": 0.70,   # hvntm.2
 }
 
 # all from the deck
@@ -149,6 +159,31 @@ RULES = {
     "difftap.11": 0.13,     # p-tap to nwell (magic)
     "nsdm.enclosure": 0.125,  # nsdm and psdm around diffusion (magic out)
     "lvtn.4b": 0.18,        # lvtn around an lvt gate (magic out)
+    # thick oxide; poly.7, poly.8 and licon.11 above hold for it unchanged (magic)
+    "difftap.14": 0.29,     # MV diffusion width (magic)
+    "difftap.15a": 0.30,    # MV diffusion spacing (magic)
+    "difftap.15b": 0.37,    # MV n-diffusion to MV p-tap (magic)
+    "poly.13": 0.50,        # MV gate length (magic)
+    "hvi.enclosure": 0.185,   # hvi around MV diffusion and tap (magic out)
+    "hvntm.enclosure": 0.185,  # hvntm around MV n-diffusion, and its space to MV p-tap (magic out)
+    "lvid.enclosure": 0.10,   # lvid around a native gate (magic out)
+    "capm.1": 1.0,          # capm width (deck, magic)
+    "capm.2a": 0.84,        # capm spacing (deck, magic)
+    "capm.3": 0.14,         # met3 around capm (deck, magic)
+    "capm.4": 0.14,         # capm around via3 (deck; magic's 0.08 is to its 0.32 um contact)
+    "capm.5": 0.14,         # capm to a via3 outside it (deck, magic)
+    "capm.8": 0.14,         # capm to via2 (magic, 0.10 to its grown contact)
+    "capm.11": 1.34,        # capm to another net's met3 (magic; capm.2b_a, 1.2 from the plate, deck)
+    # res_xhigh_po; Magic reads a head as poly in urpm outside polyres, plus 0.08 um inward
+    "urpm.1a": 1.27,        # urpm width (deck)
+    "urpm.enclosure": 0.20,   # urpm around the resistor's poly (magic out)
+    "xpc.npc": 0.095,       # npc around the resistor's poly (magic out)
+    "xpc.psdm": 0.11,       # psdm around the resistor's poly (magic out)
+    "xpc.extend": 2.16,     # head beyond the resistor's body, licon.1c + li.5 (magic)
+    "xpc.slot": 0.19,       # licon slot width, licon.1b (magic out)
+    "xpc.slot_length": 2.0,  # licon slot length, licon.1c (magic out)
+    "xpc.slot_space": 0.52,  # licon slots side by side (magic out)
+    "xpc.space": 0.21,      # precision resistor to precision resistor, poly.2 (magic)
 }
 
 

@@ -55,6 +55,7 @@ mkdir -p build
 stage netlists make --no-print-directory netlists
 stage layouts make --no-print-directory gds
 stage ringcheck make --no-print-directory ringcheck
+stage reslength make --no-print-directory reslength
 stage pytest "$PYTHON" -m pytest -q -p no:cacheprovider
 stage signoff-primitives signoff_run signoff/primitives.toml
 stage signoff-tsens signoff_run signoff/tsens.toml

@@ -66,3 +66,57 @@ def test_corner_directions_of_the_lvt_devices():
     figures = f"nfet against tt: {nfet}, pfet against tt: {pfet}"
     assert nfet["sf"] > 2 and nfet["fs"] < 0.5, figures
     assert pfet["sf"] < 0.5 and pfet["fs"] > 1.5, figures
+
+
+# the kit's delvto for nfet_03v3_nvt is 1.37 sw_vth0 (0.26 / W + 0.974) with W in um, and
+# sw_vth0 is +0.02 (ss), -0.02 (ff), -0.0426 (sf) and +0.0426 (fs) in parameters_fet_*.spice
+NATIVE_SHIFT = {section: 1.37 * shift * (0.26 / 4 + 0.974)
+                for section, shift in (("tt", 0.0), ("ss", 0.02), ("ff", -0.02), ("sf", -0.0426),
+                                       ("fs", 0.0426))}
+
+
+def native_points(section: str) -> dict:
+    """Current and threshold of one native finger of W 4 um at L 0.5 and 0.9 um, V_GS 0, V_DS 0.6 V."""
+    lines = ["Vg g 0 0"]
+    prints = []
+    for index, length in enumerate((0.5, 0.9)):
+        lines += [f"Vd{index} d{index} 0 0.6",
+                  f"XM{index} d{index} g 0 0 sky130_fd_pr__nfet_03v3_nvt L={length} W=4 nf=1"]
+        prints += [f"let id{index} = abs(i(Vd{index}))", f"print id{index}",
+                   f"let vth{index} = @m.xm{index}.msky130_fd_pr__nfet_03v3_nvt[vth]",
+                   f"print vth{index}"]
+    values = run("\n".join(lines + [".control", "op"] + prints + [".endc"]), section=section).values
+    return {length: (values[f"id{index}"], values[f"vth{index}"])
+            for index, length in enumerate((0.5, 0.9))}
+
+
+def test_corner_directions_of_the_native():
+    # the native follows the lvt nfet: sf is its fast corner and fs its slow one
+    points = {section: native_points(section) for section in NATIVE_SHIFT}
+    for length in (0.5, 0.9):
+        current = {section: points[section][length][0] for section in points}
+        figures = f"L {length}: {current}"
+        assert current["fs"] < current["ss"] < current["tt"] < current["ff"] < current["sf"], figures
+
+    # at L 0.9 um the threshold moves by the card's delvto alone
+    for section, shift in NATIVE_SHIFT.items():
+        moved = points[section][0.9][1] - points["tt"][0.9][1]
+        assert moved == pytest.approx(shift, abs=1e-3), f"{section}: {moved:.4f} V, card {shift:.4f} V"
+
+
+def native_finger_ratio(section: str) -> float:
+    """One nf=4 native instance against four one-finger instances, W 2 um, L 0.9 um, V_GS 0."""
+    multi, single = drain_currents([(MosParams("nfet_03v3_nvt", 2.0, 0.9, 4), 0.0, 0.6),
+                                    (MosParams("nfet_03v3_nvt", 2.0, 0.9, 1), 0.0, 0.6)],
+                                   section=section)
+    return multi / (4 * single)
+
+
+@pytest.mark.parametrize("section, low, high", [("tt", 1.02, 1.08), ("ss", 1.07, 1.17),
+                                                ("ff", 0.97, 1.0), ("sf", 0.9, 0.97),
+                                                ("fs", 1.15, 1.3)])
+def test_native_corner_shift_follows_instance_width(section, low, high):
+    # the card's delvto has a 0.0058 / W term and its sheet resistance 89.1 nf / W, so nf=4
+    # differs even at tt
+    ratio = native_finger_ratio(section)
+    assert low < ratio < high, f"{section}: nf=4 over four fingers = {ratio:.4f}"

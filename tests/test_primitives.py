@@ -158,6 +158,10 @@ STACK_LABELS = {"D": 71, "G": 71, "S": 71, "B": 71}
 MATCHED_LABELS = {
     "prim_nmirror_1to2": {"IN": 68, "OUT": 69, "S": 68, "B": 68},
     "prim_ncc_pair": dict.fromkeys(["DA", "GA", "DB", "GB", "S", "B"], 70),
+    "prim_cap_mim": {"TOP": 71, "BOTTOM": 70},
+    "prim_res_xhigh_po_min": dict.fromkeys(["P", "M", "B"], 68),
+    "prim_res_xhigh_po_chain": dict.fromkeys(["P", "M", "B"], 68),
+    "prim_res_array": dict.fromkeys(["A1", "A2", "B1", "B2", "VSS"], 68),
 }
 
 

@@ -31,3 +31,16 @@ def test_islands_and_tie_are_spaced():
 def test_every_rule_is_positive():
     for table in (tech.WIDTH, tech.SPACE, tech.AREA, tech.RULES):
         assert all(value > 0 for value in table.values())
+
+
+def test_thick_oxide_sizes_and_spacing():
+    native = mos.FLAVOURS["nfet_03v3_nvt"]
+    assert native.l_min >= tech.RULES["poly.13"] - SLACK
+    assert native.w_min >= tech.RULES["difftap.14"] - SLACK
+    assert native.w_min + 2 * tech.RULES["hvntm.enclosure"] >= tech.WIDTH["hvntm"] - SLACK
+    assert mos.ISLAND_GAP >= tech.RULES["difftap.15a"] - SLACK
+
+    # the tie sits below the dummies' gate pads, clear of the islands' hvntm by its own space
+    tie_space = mos.PAD_GAP + mos.STRAP_HEIGHT + tech.RULES["npc.enclosure"] + mos.TIE_GAP
+    assert tie_space >= tech.RULES["difftap.15b"] - SLACK
+    assert tie_space >= 2 * tech.RULES["hvntm.enclosure"] - SLACK

@@ -6,7 +6,7 @@ import pytest
 from javrin import spice
 from javrin.devices.mos import FINGER_MAX, FLAVOURS, MosParams, SizeError
 
-MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")
 
 
 @pytest.fixture
@@ -40,6 +40,10 @@ def test_corners_of_legal_range(model, tmp_path):
     ("nfet_01v8_lvt", 1.0, 20.05, 1),
     ("pfet_01v8_lvt", 1.0, 20.05, 1),
     ("nfet_01v8_lvt", FINGER_MAX + 0.005, 0.15, 1),
+    ("nfet_03v3_nvt", 1.0, 0.495, 1),
+    ("nfet_03v3_nvt", 1.0, 0.905, 1),
+    ("nfet_03v3_nvt", 0.415, 0.5, 1),
+    ("nfet_03v3_nvt", FINGER_MAX + 0.005, 0.9, 1),
     ("nfet_01v8_lvt", 1.0, 0.15, 0),
     ("nfet_01v8_lvt", 1.0, 0.15, -1),
     ("nokit_fet", 1.0, 0.15, 1),

@@ -51,22 +51,22 @@ def run_stages(tmp_path: Path, primitives: tuple[str, int], tsens: tuple[str, in
 
 
 @pytest.mark.parametrize("output, code, result, last", [
-    ("drc ok\nSIGNOFF PASS tsens: 4 passed\n", 0, "passed", "6 passed, 0 open, 0 failed"),
+    ("drc ok\nSIGNOFF PASS tsens: 4 passed\n", 0, "passed", "7 passed, 0 open, 0 failed"),
     ("drc ok\nSIGNOFF OPEN tsens (not signed off): 1 passed; open: slope\n", 0, "open",
-     "5 passed, 1 open, 0 failed"),
+     "6 passed, 1 open, 0 failed"),
     ("SIGNOFF PARTIAL tsens (not signed off): 1 passed; not run: lvs\n", 0, "FAILED",
-     "5 passed, 0 open, 1 failed"),
+     "6 passed, 0 open, 1 failed"),
     ("SIGNOFF FAIL tsens (not signed off): 1 passed; failed: drc\n", 1, "FAILED",
-     "5 passed, 0 open, 1 failed"),
-    ("SIGNOFF ERROR: no layout for tsens\n", 2, "FAILED", "5 passed, 0 open, 1 failed"),
-    ("SIGNOFF PASS tsens: 4 passed\n", 1, "FAILED", "5 passed, 0 open, 1 failed"),
+     "6 passed, 0 open, 1 failed"),
+    ("SIGNOFF ERROR: no layout for tsens\n", 2, "FAILED", "6 passed, 0 open, 1 failed"),
+    ("SIGNOFF PASS tsens: 4 passed\n", 1, "FAILED", "6 passed, 0 open, 1 failed"),
     ("SIGNOFF OPEN tsens (not signed off): 1 passed; open: slope\n", 2, "FAILED",
-     "5 passed, 0 open, 1 failed"),
+     "6 passed, 0 open, 1 failed"),
 ], ids=["pass", "open", "partial", "fail", "error", "pass with exit 1", "open with exit 2"])
 def test_signoff_verdict(tmp_path, output, code, result, last):
     done, results = run_stages(tmp_path, PASS, (output, code))
     assert results == {"netlists": "passed", "layouts": "passed", "ringcheck": "passed",
-                       "pytest": "passed", "signoff-primitives": "passed",
+                       "reslength": "passed", "pytest": "passed", "signoff-primitives": "passed",
                        "signoff-tsens": result}, done.stdout
     assert done.stdout.splitlines()[-1] == last
     assert done.returncode == (1 if result == "FAILED" else 0), done.stdout
@@ -86,7 +86,7 @@ def test_signoff_verdict(tmp_path, output, code, result, last):
 def test_missing_or_garbled_verdict_fails(tmp_path, output):
     done, results = run_stages(tmp_path, PASS, (output, 0))
     assert results["signoff-tsens"] == "FAILED", done.stdout
-    assert done.stdout.splitlines()[-1] == "5 passed, 0 open, 1 failed"
+    assert done.stdout.splitlines()[-1] == "6 passed, 0 open, 1 failed"
     assert done.returncode == 1
 
 
@@ -95,14 +95,15 @@ def test_both_signoff_runs_open(tmp_path):
     tsens = ("SIGNOFF OPEN tsens (not signed off): 0 passed; open: slope\n", 0)
     done, results = run_stages(tmp_path, primitives, tsens)
     assert results["signoff-primitives"] == results["signoff-tsens"] == "open"
-    assert done.stdout.splitlines()[-1] == "4 passed, 2 open, 0 failed"
+    assert done.stdout.splitlines()[-1] == "5 passed, 2 open, 0 failed"
     assert done.returncode == 0
 
 
-def test_open_ring_fails_its_stage(tmp_path):
-    make = "#!/bin/sh\nfor target; do :; done\n[ \"$target\" != ringcheck ]\n"
+@pytest.mark.parametrize("target", ["ringcheck", "reslength"])
+def test_failed_layout_check_fails_its_stage(tmp_path, target):
+    make = f"#!/bin/sh\nfor target; do :; done\n[ \"$target\" != {target} ]\n"
     done, results = run_stages(tmp_path, PASS, ("SIGNOFF PASS tsens: 4 passed\n", 0), make)
-    assert results["ringcheck"] == "FAILED"
+    assert results[target] == "FAILED"
     assert results["layouts"] == results["signoff-tsens"] == "passed"
-    assert done.stdout.splitlines()[-1] == "5 passed, 0 open, 1 failed"
+    assert done.stdout.splitlines()[-1] == "6 passed, 0 open, 1 failed"
     assert done.returncode == 1

@@ -18,13 +18,20 @@ class Flavour:
     w_min: float
     w_max: float
     markers: tuple[str, ...]
+    thick_oxide: bool = False
 
 
 # legal ranges are those of the model bins in the kit's combined models_fet.spice
 FLAVOURS = {
     "nfet_01v8_lvt": Flavour("nfet_01v8_lvt", "n", 0.15, 20.0, 0.42, 100.0, ("lvtn",)),
     "pfet_01v8_lvt": Flavour("pfet_01v8_lvt", "p", 0.35, 20.0, 0.42, 100.0, ("lvtn",)),
+    # Magic reads diff and poly under nsdm, lvtn, hvi and lvid as nnfet
+    "nfet_03v3_nvt": Flavour("nfet_03v3_nvt", "n", 0.5, 0.9, 0.42, 100.0,
+                             ("lvtn", "lvid", "hvntm"), thick_oxide=True),
 }
+
+# each marker over the islands, by the rule that sets its enclosure
+MARKER_RULES = {"lvtn": "lvtn.4b", "lvid": "lvid.enclosure", "hvntm": "hvntm.enclosure"}
 
 # S/D region between gates: one licon with licon.11 to each gate, rounded up
 SD_WIDTH = 0.29
@@ -426,7 +433,7 @@ def draw_body(drawing: Drawing, params: MosParams, x_min: float, x_max: float, y
     islands = Box(x_min, 0.0, x_max, params.w)
     drawing.box(implant, islands.grow(tech.RULES["nsdm.enclosure"]))
     for marker in flavour.markers:
-        drawing.box(marker, islands.grow(tech.RULES["lvtn.4b"]))
+        drawing.box(marker, islands.grow(tech.RULES[MARKER_RULES[marker]]))
 
     # body tie under the device, with the dummies' li1 run down to it
     tie_top = y_bottom - TIE_GAP
@@ -434,6 +441,9 @@ def draw_body(drawing: Drawing, params: MosParams, x_min: float, x_max: float, y
     tie_li = tap_strip(drawing, tie, "p" if flavour.channel == "n" else "n")
     for stripe in dummy_li:
         drawing.rect("li1", stripe.x0, tie_li.y0, stripe.x1, stripe.y1)
+    # the tie goes under the thick-oxide marker too, so that its edge crosses no diffusion
+    if flavour.thick_oxide:
+        drawing.box("hvi", Box(x_min, tie.y0, x_max, params.w).grow(tech.RULES["hvi.enclosure"]))
     if flavour.channel == "p":
         well = Box(x_min, tie.y0, x_max, top)
         drawing.box("nwell", well.grow(max(tech.RULES["difftap.8"], tech.RULES["difftap.10"])))

@@ -1,2 +1,12 @@
+def native_cell(layout, name: str):
+    # primitives imports this module for its cell list
+    from javrin.primitives import mos_cell
+
+    return mos_cell(layout, name, "nfet_03v3_nvt")
+
+
 # primitive test cells of nfet_03v3_nvt, by cell name
-CELLS = {}
+CELLS = {
+    name: (lambda layout, name=name: native_cell(layout, name))
+    for name in ("prim_nfet_03v3_nvt_short", "prim_nfet_03v3_nvt_long")
+}

@@ -1,0 +1,146 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from javrin.devices.resistor import MISMATCH, resistance
+from javrin.composites.resistor_cells import MIN, UNIT
+from javrin.spice import section_lines
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "resistance.py"
+MIN_CELL = "prim_res_xhigh_po_min"
+ARRAY_CELL = "prim_res_array"
+WIRE = 100.0
+
+
+def header(tmp_path: Path, section: str = "tt", seed: int | None = None) -> Path:
+    path = tmp_path / f"header_{section}.spice"
+    lines = section_lines(section) + [".temp 27"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def wired(tmp_path: Path, cell: str, net: str, ohms: float = WIRE) -> Path:
+    """The cell's schematic with a wire of ohms in series with port net, as an extraction adds."""
+    lines = []
+    for line in (ROOT / "netlists" / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("XR") and net in words[1:3]:
+            words[words.index(net, 1)] = f"{net}__inner"
+            line = " ".join(words)
+        elif words and words[0] == ".ends":
+            lines.append(f"Rw0 {net} {net}__inner {ohms!r}")
+        lines.append(line)
+    path = tmp_path / f"{cell}_wired.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def bench(tmp_path: Path, arguments, netlist: Path, section: str = "tt", seed=None, **overrides):
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header(tmp_path, section, seed)),
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "run"),
+                       SIGNOFF_VDD="1.2", SIGNOFF_SEED="" if seed is None else str(seed))
+    for key, value in overrides.items():
+        if value is None:
+            environment.pop(key)
+        else:
+            environment[key] = value
+    return subprocess.run([sys.executable, str(BENCH), *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def figures(stdout: str) -> dict[str, float]:
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in stdout.splitlines() if "=" in line)}
+
+
+# one resistor
+
+@pytest.mark.parametrize("hand, sign", [(25000.0, 1), (26000.0, -1)])
+def test_wire_and_hand_calculation(tmp_path, hand, sign):
+    done = bench(tmp_path, ["value", MIN_CELL, str(hand)], wired(tmp_path, MIN_CELL, "P"))
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    assert values["r_schematic_ohm"] == pytest.approx(resistance(MIN), rel=1e-6)
+    assert values["r_ohm"] == pytest.approx(values["r_schematic_ohm"] + WIRE, rel=1e-7)
+    assert values["error_pct"] == pytest.approx(WIRE / values["r_schematic_ohm"] * 100, rel=1e-4)
+    assert values["r_hand_ohm"] == hand
+    assert sign * values["hand_error_pct"] > 1
+
+
+# the array's ratio, with the wire on A or on B
+
+@pytest.mark.parametrize("net, sign", [("A1", -1), ("B1", 1)])
+def test_ratio_and_its_error_sign(tmp_path, net, sign):
+    done = bench(tmp_path, ["ratio", ARRAY_CELL], wired(tmp_path, ARRAY_CELL, net))
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    unit = resistance(UNIT)
+    r_a, r_b = unit / 2, 2 * unit
+    r_a, r_b = (r_a + WIRE, r_b) if net == "A1" else (r_a, r_b + WIRE)
+    assert values["r_a_ohm"] == pytest.approx(r_a, rel=1e-6)
+    assert values["r_b_ohm"] == pytest.approx(r_b, rel=1e-6)
+    assert values["ratio"] == pytest.approx(r_b / r_a, rel=1e-6)
+    assert values["ratio_schematic"] == pytest.approx(4.0, rel=1e-6)
+    assert sign * values["ratio_error_pct"] > 0.1
+    # A and B each of two units: the units' sigma in quadrature over two, twice
+    expected = values["ratio"] * MISMATCH / math.sqrt(UNIT.w * UNIT.l)
+    assert values["sigma_hand"] == pytest.approx(expected, rel=1e-5)
+
+
+def test_mismatch_sample_moves_the_ratio_and_drops_the_comparison(tmp_path):
+    netlist = ROOT / "netlists" / f"{ARRAY_CELL}.spice"
+    done = bench(tmp_path, ["ratio", ARRAY_CELL], netlist, section="tt_mm", seed=7)
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    assert "ratio_error_pct" not in values
+    assert abs(values["ratio"] - 4.0) > 1e-4
+    assert values["ratio"] == pytest.approx(values["ratio_schematic"], rel=1e-9)
+
+
+# what must fail
+
+def test_open_resistor_fails(tmp_path):
+    broken = tmp_path / "open.spice"
+    text = (ROOT / "netlists" / f"{MIN_CELL}.spice").read_text()
+    broken.write_text(text.replace("XR1 M P B", "XR1 M Pfloat B"))
+    done = bench(tmp_path, ["value", MIN_CELL, "25602.8"], broken)
+    assert done.returncode == 1 and "r_ohm" not in done.stdout
+
+
+def test_unknown_model_fails(tmp_path):
+    broken = tmp_path / "broken.spice"
+    text = (ROOT / "netlists" / f"{MIN_CELL}.spice").read_text()
+    broken.write_text(text.replace("sky130_fd_pr__res_xhigh_po_0p35", "nokit_res"))
+    done = bench(tmp_path, ["value", MIN_CELL, "25602.8"], broken)
+    assert done.returncode == 1 and "r_ohm" not in done.stdout
+
+
+def test_missing_environment(tmp_path):
+    netlist = ROOT / "netlists" / f"{MIN_CELL}.spice"
+    done = bench(tmp_path, ["value", MIN_CELL, "25602.8"], netlist, SIGNOFF_HEADER=None)
+    assert done.returncode == 2 and "SIGNOFF_HEADER" in done.stderr
+
+
+@pytest.mark.parametrize("arguments", [
+    [],
+    ["value", MIN_CELL],
+    ["value", MIN_CELL, "0"],
+    ["value", MIN_CELL, "-25602.8"],
+    ["value", MIN_CELL, "nan"],
+    ["value", MIN_CELL, "many"],
+    ["ratio", ARRAY_CELL, "4"],
+    ["share", MIN_CELL, "25602.8"],
+    ["value", "nokit_cell", "25602.8"],
+    ["value", ARRAY_CELL, "25602.8"],
+    ["ratio", MIN_CELL],
+])
+def test_bad_arguments(tmp_path, arguments):
+    done = bench(tmp_path, arguments, ROOT / "netlists" / f"{MIN_CELL}.spice")
+    assert done.returncode == 2 and done.stdout == ""

@@ -13,7 +13,7 @@ of Calibrated On-Chip Temperature Sensor With Process Compensation for HV Chips*
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists from `xschem/` and the layouts, then runs `signoff run` on `signoff/primitives.toml` and `signoff/tsens.toml` |
-| `make test` | builds everything from source, checks the guard rings (`make ringcheck`), runs pytest and both sign-off runs whole, prints `signoff/pending` and the minutes of each stage, and ends with `N passed, N open, N failed`, where a sign-off run ending `SIGNOFF OPEN` counts as open |
+| `make test` | builds everything from source, checks the guard rings (`make ringcheck`) and the drawn resistor bodies (`make reslength`), runs pytest and both sign-off runs whole, prints `signoff/pending` and the minutes of each stage, and ends with `N passed, N open, N failed`, where a sign-off run ending `SIGNOFF OPEN` counts as open |
 
 `make` creates a virtual environment in `build/venv` from `python3` (with its site
 packages, for `klayout` and `numpy`) and installs javrin there with pytest.
@@ -43,7 +43,10 @@ The kit is found through `$PDK_ROOT` (`sky130A`).
 |---|---|
 | `javrin/tech.py` | layers by GDS number, and the rules the generators draw to under the kit's rule names |
 | `javrin/devices/` | contact arrays and via stacks (`contacts.py`), nfet_01v8_lvt and pfet_01v8_lvt with fingers, dummies and a body tie (`mos.py`) |
+| `javrin/devices/native_cells.py` | the native nfet_03v3_nvt, drawn by `mos.py` under its thick-oxide and native markers, L 0.5 to 0.9 um, and its test cells; `benches/follower.py` biases them as the VbREF follower (`doc/native.rst`) |
+| `javrin/devices/capacitor.py` | the cap_mim_m3_1 MIM capacitor, met3 under capm with a via3 array to a met4 plate, W and L from 2 to 30 um; `benches/capacitance.py` measures it between its plates (`doc/capacitor.rst`) |
 | `javrin/composites/mirror.py`, `pair.py`, `matched.py` | current mirrors and common-centroid pairs of one-finger devices interleaved by a pattern, with rows from `mos.py`'s `mos_row` (`doc/matched.rst`) |
+| `javrin/devices/resistor.py`, `javrin/composites/resistor_array.py`, `javrin/reslength.py` | res_xhigh_po segments of the kit's five widths and their series chains, the interdigitated array with end dummies, and the check of every drawn body's L and W against the netlist; `benches/resistance.py` measures a cell's resistance or the array's ratio (`doc/resistors.rst`) |
 | `javrin/composites/rings.py`, `javrin/ringcheck.py` | p-tap and n-well guard rings, and the check that every ring in a layout is closed (`doc/rings.rst`) |
 | `javrin/netlist.py`, `javrin/schematics.py` | reading sizes from netlists, and netlisting schematics |
 | `javrin/primitives.py` | the primitive test cells, each built from its netlist |
