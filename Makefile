@@ -9,8 +9,9 @@ PRIMITIVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/prim_*.sch))
 CELLS := tsens_calcell_a tsens_calcell_b
 LAYOUTS := $(patsubst %,build/gds/%.gds,$(PRIMITIVES) $(CELLS))
 JAVRIN := $(wildcard javrin/*.py javrin/*/*.py)
-# layouts that hold guard rings, each checked by javrin.ringcheck
+# layouts that hold guard rings, each checked by javrin.ringcheck for the rings it must hold
 RING_CELLS := prim_nfet_ptap_ring prim_pfet_nwell_ring $(CELLS)
+RING_COUNTS := prim_nfet_ptap_ring:1 prim_pfet_nwell_ring:1 tsens_calcell_a:2 tsens_calcell_b:2
 # layouts that hold res_xhigh_po, each checked by javrin.reslength against its netlist
 RES_CELLS := prim_res_xhigh_po_min prim_res_xhigh_po_chain prim_res_array
 
@@ -43,8 +44,9 @@ build/gds/tsens_%.gds: netlists/tsens_%.spice $(JAVRIN) $(VENV)/.done
 	$(PYTHON) -m javrin.cells.build build/gds tsens_$*
 
 ringcheck: $(patsubst %,build/gds/%.gds,$(RING_CELLS))
-	@status=0; for cell in $(RING_CELLS); do \
-	    echo "$$cell"; $(PYTHON) -m javrin.ringcheck build/gds/$$cell.gds $$cell || status=1; \
+	@status=0; for entry in $(foreach cell,$(RING_CELLS),$(cell):$(patsubst $(cell):%,%,$(filter $(cell):%,$(RING_COUNTS)))); do \
+	    cell=$${entry%%:*}; echo "$$cell"; \
+	    $(PYTHON) -m javrin.ringcheck --rings "$${entry#*:}" build/gds/$$cell.gds $$cell || status=1; \
 	done; exit $$status
 
 reslength: $(patsubst %,build/gds/%.gds,$(RES_CELLS))

@@ -521,3 +521,66 @@ the cells' drawn area (1878 and 2256 um2) inside their lines, the cells' slope s
 after trim over mismatch small (0.047 C sigma at 125 C), and that samples of A and B run
 with the same seed are correlated (0.66), so sigma at VOUT must not be formed by pairing
 samples by seed.
+
+Probe of the new checks
+-----------------------
+
+A probe made about 62 small mutations of the checks and benches added with the rings,
+the matched cells, the passives, the native device and the sizing study, one at a time on
+a copy, and ran each one's tests: 21 were killed and 41 survived, about 10 of them
+harmless. The survivors that would let a wrong layout, measurement or design pass were
+fixed with a test that fails on the mutation (each run against the mutation):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Survivor
+     - Fix
+     - Covered by
+   * - ringcheck: a stretch of the other implant in a ring's tap, and the 2 um gap limit
+       taken from the constant itself.
+     - Tests with nsdm in a p-tap ring and psdm in an n-tap ring, and literal 1.99 and
+       2.01 um gaps.
+     - ``tests/test_ringcheck.py``
+   * - ringcheck: a ring cut more than 2 um wide is not found at all, so a cell with one
+       closed ring and one cut ring passed (no mutation needed).
+     - ``--rings N``: the count each cell must hold, given for every cell by the
+       Makefile and by both broken_guard_ring faults; a shortfall prints ``open``.
+     - ``tests/test_ringcheck.py``, ``make ringcheck``
+   * - ringcheck: the gap fallback for a ring with an inside narrower than 2 um was
+       never reached, and placed the gap at the ring's centre.
+     - The fallback halves its growth until the gap shows; a test reaches it.
+     - ``test_gap_round_a_narrow_inside``
+   * - reslength: a body without urpm, a labelled net branching into unlabelled nets, a
+       subcircuit instance with the wrong net count.
+     - Tests for each (all exit 2).
+     - ``tests/test_reslength.py``
+   * - resistor: a W below the model's width, m or mult of 0.5 or 0, a model without the
+       kit's prefix; resistance bench: units of mixed size, no path to a port.
+     - Tests for each.
+     - ``tests/test_resistor.py``, ``tests/test_resistance_bench.py``
+   * - pair_offset: the loop's balance taken without its sign, the balance limit
+       loosened to 1 %, and the device placed by a fixed port order.
+     - Tests with the imbalance either way, one within the limit, and an extracted
+       netlist whose ports come in another order.
+     - ``tests/test_pair_offset.py``
+   * - sizing: the saturation margin checked on MP4 only, the two cells' sigma swapped,
+       the residual left in mV.
+     - A test for every device at every temperature, unequal sigmas in both orders, and
+       the residual against a hand value at a target of 4.5 mV/C.
+     - ``tests/test_sizing.py``
+   * - wiring: no wiring on S accepted, a resistor between D and S counted in a net.
+     - Tests for each.
+     - ``tests/test_wiring.py``
+   * - calcell bench: the slope fitted with the extra point at 27 C.
+     - A test with a bowed output.
+     - ``tests/test_calcell.py``
+
+Left as listed misses, each harmless today or caught elsewhere: reslength's mirror of the
+branch case (the one-row test layout cannot draw it), the mirror bench's swing check,
+the follower bench's refusal of a schematic with no current (its figure would be
+infinite, not a pass), the capacitance bench's leak limit pinned to 2 %, and the
+benches wiring.py, follower.py and capacitance.py, which place the device by the
+schematic's port order. signoff's extracted netlists keep the schematic's port order,
+so the last cannot bite in a sign-off run.

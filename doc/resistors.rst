@@ -152,7 +152,10 @@ prints the resistance of the extracted netlist and of the schematic, their diffe
 and the difference from the hand calculation. ``benches/resistance.py ratio CELL``
 drives A1 and B1 at 1 mV with everything else at 0 V and prints R_A, R_B, B over A for
 both views and ``sigma_hand``, the ratio times the kit's sigma of each resistor's units
-in quadrature. At 1 mV the kit's voltage and substrate coefficients move R by parts in a
+in quadrature. The units of a resistor are the res_xhigh_po met in the schematic on the
+way from its first port to its second, never past the second. They must all be of one
+size, and the bench exits 2 when they differ or when no path of them reaches the second
+port. At 1 mV the kit's voltage and substrate coefficients move R by parts in a
 million. Under mismatch the views draw their numbers in different orders, so the
 comparison of the views is printed only at corners.
 
@@ -213,10 +216,19 @@ every body (poly under polyres and urpm) of the flattened cell, with L along the
 heads and W across, and every res_xhigh_po of the netlist with its subcircuits
 flattened. It prints one line a resistor with its drawn and netlist L and W, and a last
 line with the count. It exits 1 when any L or W differs by more than 0.01 um, and 2 on a
-missing or unreadable file, a missing cell or subcircuit, a bent body or one without two
-opposite heads, two labels on one net, no resistor at all, or a resistor it cannot
-pair. ``make reslength`` runs it on every test cell that holds res_xhigh_po, and
-``make test`` runs that as its own stage after the layouts.
+missing or unreadable file, a missing cell or subcircuit, a subcircuit instance whose
+nets do not match its ports in number, a bent body or one without two opposite heads, two
+labels on one net, no resistor at all, or a resistor it cannot pair. ``make reslength``
+runs it on every test cell that holds res_xhigh_po, and ``make test`` runs that as its
+own stage after the layouts.
+
+Poly under polyres without urpm is no res_xhigh_po and is not read as a body. In the
+netlist, a res_xhigh_po is an instance of ``sky130_fd_pr__res_xhigh_po`` or of one of its
+``_0pNN`` subcircuits. A model name without the kit's prefix is some other device, so a
+body drawn for it cannot be paired. A W given on a ``_0pNN`` instance must equal the
+subcircuit's width, and m and mult, where given, must be exactly 1, so that an array is
+drawn and listed one instance a segment. An instance that breaks either rule ends the
+check with exit 2.
 
 Bodies and netlist resistors are paired by the nets of their ends. A net of the layout
 takes the name of a label on it, in the top cell only. Bodies and resistors whose two

@@ -66,11 +66,15 @@ held by the check below.
 Continuity check
 ----------------
 
-``python -m javrin.ringcheck GDS CELL`` flattens the cell and prints one line for each
-ring, ordered from the bottom left::
+``python -m javrin.ringcheck [--rings N] GDS CELL`` flattens the cell and prints one line
+for each ring, ordered from the bottom left::
 
    ring 1 (ptap) closed
    ring 2 (ntap) open: tap gap at (0.935, 2.31), met1 gap at (0.935, 2.31)
+
+With ``--rings N`` the cell must hold exactly N rings. A different count is reported after
+the rings, for example ``tsens_calcell_a: found 1 ring, expected 2`` followed, when rings
+are missing, by a note that a ring open by more than 2 um in its tap is not found.
 
 .. list-table::
    :header-rows: 1
@@ -78,11 +82,12 @@ ring, ordered from the bottom left::
    * - Exit
      - Meaning
    * - 0
-     - every ring is closed
+     - every ring is closed, and with ``--rings`` their count is N
    * - 1
-     - at least one ring is open
+     - at least one ring is open, or with ``--rings`` the count is not N
    * - 2
-     - the file is missing or cannot be read, the cell is missing, or the cell holds no ring
+     - the file is missing or cannot be read, the cell is missing, ``--rings`` is not a
+       whole number of at least 1, or without ``--rings`` the cell holds no ring
 
 A ring is found from its tap. The tap under psdm and the tap under nsdm are taken apart,
 so a p-tap ring next to an n-tap ring stays two rings. A piece of tap is a ring when a
@@ -96,12 +101,31 @@ A ring is closed when its tap, its li1 and its met1 each form a loop round the r
 inside, counting only the li1 and met1 that lie over the ring's tap, its gaps closed. Metal leaving the
 ring, such as a strap to a device's tie, is ignored. Each gap is given at its centre, in
 um in the cell's coordinates. A gap up to 2 um wide, corners included, is placed where
-it is, and a wider one in li1 or met1 by the stretch of tap it leaves uncovered.
+it is, and a wider one in li1 or met1 by the stretch of tap it leaves uncovered. Closing
+also fills an inside narrower than 2 um, so a gap in the li1 or met1 of such a ring is
+placed by the stretch of tap it leaves uncovered as well. A stretch of tap under the other
+implant (nsdm in a p-tap ring, psdm in an n-tap ring) is a tap gap.
 ``missing`` stands in place of a place when a layer is absent from the whole ring.
 
-A ring whose tap gap is wider than 2 um, or whose inside is narrower than 2 um and open,
-is not found. A cell that holds no other ring then fails with exit 2, which is why
-``make ringcheck`` names the cells that must hold one. It runs after the layouts in
-``make test``, and the ``broken_guard_ring`` fault of ``signoff/primitives.toml`` cuts a
-1 um gap through the tap, li1 and met1 of prim_nfet_ptap_ring's ring, which ringcheck must
-report as open.
+A ring whose tap gap is wider than 2 um, or whose inside is narrower than 2 um and whose
+tap is open, is not found. Without ``--rings`` it is then left out, and a cell that holds
+no other ring fails with exit 2. ``make ringcheck`` therefore passes the count each cell
+must hold (``RING_COUNTS``), and a cell of ``RING_CELLS`` without a count fails. It runs
+after the layouts in ``make test``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Rings
+   * - prim_nfet_ptap_ring
+     - 1
+   * - prim_pfet_nwell_ring
+     - 1
+   * - tsens_calcell_a
+     - 2
+   * - tsens_calcell_b
+     - 2
+
+The ``broken_guard_ring`` fault of ``signoff/primitives.toml`` cuts a 1 um gap through the
+tap, li1 and met1 of prim_nfet_ptap_ring's ring, which ringcheck must report as open.

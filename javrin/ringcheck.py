@@ -89,7 +89,10 @@ def gaps(shapes: kdb.Region, band: kdb.Region, active: kdb.Region, reach: int,
 
     A gap up to GAP_MAX wide is the piece that closing adds across the loop,
     from its inside to its outside. A wider gap is what stays uncovered of
-    the band when the shapes are grown by half GAP_MAX.
+    the band when the shapes are grown by half GAP_MAX. Closing also fills
+    an inside narrower than GAP_MAX, and then bridges nothing across, so
+    there the shapes are grown by less until the gap shows apart from the
+    slivers of band along them. Grown by nothing, the band left is the gap.
     """
     on_band = shapes & band
     if on_band.is_empty():
@@ -107,8 +110,9 @@ def gaps(shapes: kdb.Region, band: kdb.Region, active: kdb.Region, reach: int,
         if not across.is_empty():
             return [centre(piece.bbox(), unit) for piece in across.each()]
     uncovered = (band - on_band.sized(reach)).merged()
-    if uncovered.is_empty():
-        uncovered = band - on_band
+    while uncovered.is_empty():
+        reach //= 2
+        uncovered = (band - on_band.sized(reach)).merged()
     return [centre(piece.bbox(), unit) for piece in uncovered.each()]
 
 
@@ -160,11 +164,23 @@ def find_rings(layout: kdb.Layout, cell: kdb.Cell) -> list[Ring]:
     return rings
 
 
+def ring_count(text: str) -> int:
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of rings, at least 1")
+    return count
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m javrin.ringcheck",
                                      description="guard-ring continuity of one cell")
     parser.add_argument("gds", type=Path)
     parser.add_argument("cell")
+    parser.add_argument("--rings", type=ring_count, metavar="N",
+                        help="the number of rings the cell must hold")
     args = parser.parse_args(argv)
     try:
         layout, cell = load(args.gds, args.cell)
@@ -172,12 +188,21 @@ def main(argv=None) -> int:
     except RingError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    if not rings:
+    if not rings and args.rings is None:
         print(f"error: {args.cell} has no guard ring", file=sys.stderr)
         return 2
     for number, ring in enumerate(rings, 1):
         print(ring.line(number))
-    return 0 if all(ring.closed for ring in rings) else 1
+    status = 0 if all(ring.closed for ring in rings) else 1
+
+    # a ring cut wider than GAP_MAX in its tap is not found, so only its count shows it
+    if args.rings is not None and len(rings) != args.rings:
+        found = f"found {len(rings)} ring{'' if len(rings) == 1 else 's'}, expected {args.rings}"
+        if len(rings) < args.rings:
+            found += f"; a ring whose tap is open by more than {GAP_MAX:g} um is not found"
+        print(f"{args.cell}: {found}")
+        status = 1
+    return status
 
 
 if __name__ == "__main__":

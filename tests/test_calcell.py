@@ -90,3 +90,14 @@ def test_unknown_model_fails(tmp_path):
     netlist.write_text(text.replace("sky130_fd_pr__nfet_01v8_lvt", "nokit_fet", 1))
     done = bench(tmp_path, netlist)
     assert done.returncode == 1 and "slope" not in done.stdout
+
+
+def test_slope_is_fitted_on_the_five_degree_grid_only():
+    # a bowed output, where the extra point at 27 C would move a fit that took it in
+    temps = np.array(calcell.TEMPS, dtype=float)
+    outputs = 0.8 - 1.5e-3 * (temps - 27) + 2e-6 * (temps - 42.5) ** 2
+    outputs[list(calcell.TEMPS).index(27)] += 5e-3
+    grid = np.array(calcell.GRID, dtype=float)
+    on_grid = [value for temp, value in zip(calcell.TEMPS, outputs) if temp in calcell.GRID]
+    expected = np.polyfit(grid, on_grid, 1)[0] * 1e3
+    assert calcell.figures(list(outputs), 1.2)["slope_mv_per_c"] == pytest.approx(expected)

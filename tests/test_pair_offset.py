@@ -114,3 +114,25 @@ def test_schematic_off_its_groups_fails(tmp_path):
 def test_bad_arguments(tmp_path, arguments):
     done = bench(tmp_path, ideal(tmp_path / "ideal.spice", 0.0), arguments)
     assert done.returncode == 2 and done.stdout == ""
+
+
+sys.path.insert(0, str(ROOT / "benches"))
+import pair_offset  # noqa: E402
+
+
+@pytest.mark.parametrize("ida, idb", [(1e-5, 1.0002e-5), (1.0002e-5, 1e-5)])
+def test_loop_left_off_balance_either_way_fails(ida, idb):
+    from javrin.spice import SpiceError
+    with pytest.raises(SpiceError, match="the loop left"):
+        pair_offset.figures({"offset_v": 1e-3, "ida": ida, "idb": idb})
+
+
+def test_loop_within_balance_passes():
+    values = pair_offset.figures({"offset_v": 1e-3, "ida": 1e-5, "idb": 1.00005e-5})
+    assert values["offset_mv"] == pytest.approx(1.0)
+
+
+def test_extracted_ports_in_another_order(tmp_path):
+    done = bench(tmp_path, ideal(tmp_path / "ideal.spice", 2e-3, ports="DB GB DA GA S B"))
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["offset_mv"] == pytest.approx(2.0, rel=1e-3)

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import os
 import subprocess
@@ -8,6 +9,7 @@ import pytest
 
 from javrin.devices.resistor import MISMATCH, resistance
 from javrin.composites.resistor_cells import MIN, UNIT
+from javrin.netlist import parse
 from javrin.spice import section_lines
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,7 +44,8 @@ def wired(tmp_path: Path, cell: str, net: str, ohms: float = WIRE) -> Path:
     return path
 
 
-def bench(tmp_path: Path, arguments, netlist: Path, section: str = "tt", seed=None, **overrides):
+def bench(tmp_path: Path, arguments, netlist: Path, section: str = "tt", seed=None,
+          cwd: Path = ROOT, **overrides):
     environment = dict(os.environ, SIGNOFF_HEADER=str(header(tmp_path, section, seed)),
                        SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "run"),
                        SIGNOFF_VDD="1.2", SIGNOFF_SEED="" if seed is None else str(seed))
@@ -51,8 +54,24 @@ def bench(tmp_path: Path, arguments, netlist: Path, section: str = "tt", seed=No
             environment.pop(key)
         else:
             environment[key] = value
-    return subprocess.run([sys.executable, str(BENCH), *arguments], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, str(BENCH), *arguments], cwd=cwd, env=environment,
                           capture_output=True, text=True)
+
+
+def edited_schematic(tmp_path: Path, cell: str, edits: dict[str, str]) -> Path:
+    """The cell's schematic with whole instance lines replaced, under tmp_path/netlists.
+
+    The bench reads the schematic from netlists/ below its working folder, so
+    it is run from tmp_path with this copy.
+    """
+    lines = (ROOT / "netlists" / f"{cell}.spice").read_text().splitlines()
+    for name, line in edits.items():
+        index, = [index for index, text in enumerate(lines) if text.split()[:1] == [name]]
+        lines[index] = line
+    path = tmp_path / "netlists" / f"{cell}.spice"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def figures(stdout: str) -> dict[str, float]:
@@ -144,3 +163,39 @@ def test_missing_environment(tmp_path):
 def test_bad_arguments(tmp_path, arguments):
     done = bench(tmp_path, arguments, ROOT / "netlists" / f"{MIN_CELL}.spice")
     assert done.returncode == 2 and done.stdout == ""
+
+
+UNIT_MODEL = "sky130_fd_pr__res_xhigh_po_1p41"
+
+
+@pytest.mark.parametrize("edits, message", [
+    ({"XRA2": f"XRA2 A2 A1 VSS {UNIT_MODEL} L=10 mult=1 m=1"},
+     "units from A1 to A2 differ in size"),
+    ({"XRB2": "XRB2 B2 BM VSS sky130_fd_pr__res_xhigh_po_0p69 L=20 mult=1 m=1"},
+     "units from B1 to B2 differ in size"),
+    ({"XRA1": f"XRA1 AX A1 VSS {UNIT_MODEL} L=20 mult=1 m=1",
+      "XRA2": f"XRA2 AX A1 VSS {UNIT_MODEL} L=20 mult=1 m=1"},
+     "no resistor path from A1 to A2"),
+    ({"XRB2": f"XRB2 BX BM VSS {UNIT_MODEL} L=20 mult=1 m=1"},
+     "no resistor path from B1 to B2"),
+], ids=["A mixed in length", "B mixed in width", "no path from A1", "no path from B1"])
+def test_ratio_needs_equal_units_on_a_path(tmp_path, edits, message):
+    schematic = edited_schematic(tmp_path, ARRAY_CELL, edits)
+    done = bench(tmp_path, ["ratio", ARRAY_CELL], schematic, cwd=tmp_path)
+    assert done.returncode == 2 and done.stdout == ""
+    assert message in done.stderr
+
+
+def test_path_stops_at_the_far_port():
+    spec = importlib.util.spec_from_file_location("resistance_bench", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    text = "\n".join([".subckt cell A1 A2 VSS",
+                      *[f"XR{index} {first} {second} VSS {UNIT_MODEL} L=20"
+                        for index, (first, second) in enumerate(
+                            [("A1", "N"), ("N", "A2"), ("A2", "X"), ("X", "VSS")], 1)],
+                      ".ends", ""])
+    subcircuit = parse(text)["cell"]
+    assert [instance.name for instance in module.units(subcircuit, "A1", "A2")] == ["XR1", "XR2"]
+    assert module.relative_sigma(subcircuit, "A1", "A2") == pytest.approx(
+        MISMATCH / math.sqrt(1.41 * 20 * 2), rel=1e-12)

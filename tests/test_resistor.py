@@ -145,9 +145,14 @@ def test_segment_of_instance(line, expected):
 
 @pytest.mark.parametrize("line, message", [
     ("XR1 M P B sky130_fd_pr__res_xhigh_po_0p35 L=3.5 m=2", "m must be 1"),
+    ("XR1 M P B sky130_fd_pr__res_xhigh_po_0p35 L=3.5 m=0.5", "m must be 1"),
+    ("XR1 M P B sky130_fd_pr__res_xhigh_po_0p35 L=3.5 m=0", "m must be 1"),
     ("XR1 M P B sky130_fd_pr__res_xhigh_po_0p35 L=3.5 mult=3", "mult must be 1"),
+    ("XR1 M P B sky130_fd_pr__res_xhigh_po_0p35 L=3.5 mult=0.5", "mult must be 1"),
+    ("XR1 M P B sky130_fd_pr__res_xhigh_po_0p35 L=3.5 mult=0", "mult must be 1"),
     ("XR1 M P sky130_fd_pr__res_xhigh_po_0p35 L=3.5", "2 nets"),
     ("XR1 M P B sky130_fd_pr__res_xhigh_po_0p35 W=0.69 L=3.5", "0.35 um wide"),
+    ("XR1 M P B sky130_fd_pr__res_xhigh_po_0p69 W=0.35 L=3.5", "0.69 um wide"),
     ("XR1 M P B sky130_fd_pr__res_xhigh_po W=0.5 L=3.5", "no width of the kit"),
     ("XR1 M P B sky130_fd_pr__res_xhigh_po_0p35 L=0.6", "shorter than"),
     ("XR1 M P B sky130_fd_pr__res_xhigh_po_0p35", "no l"),
@@ -156,6 +161,17 @@ def test_segment_of_instance(line, expected):
 def test_segment_of_bad_instance(line, message):
     with pytest.raises(netlist.NetlistError, match=message):
         resistor.segment_of(instance(line))
+
+
+@pytest.mark.parametrize("model, expected", [
+    ("sky130_fd_pr__res_xhigh_po_0p35", True),
+    ("sky130_fd_pr__res_xhigh_po", True),
+    ("res_xhigh_po_0p35", False),
+    ("res_xhigh_po", False),
+    ("sky130_fd_pr__res_high_po_0p35", False),
+])
+def test_only_the_kit_model_is_a_resistor(model, expected):
+    assert resistor.is_resistor(instance(f"XR1 M P B {model} W=0.35 L=3.5")) is expected
 
 
 # the hand calculation against ngspice, at the ends of the legal range

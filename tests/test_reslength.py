@@ -14,13 +14,15 @@ MODEL = "sky130_fd_pr__res_xhigh_po_0p35"
 PITCH = 3.0
 
 
-def layout_of(bodies, name: str = "cell"):
+def layout_of(bodies, name: str = "cell", unlabelled=()):
     """A flat cell of vertical bodies side by side, each (w, l, bottom net, top net).
 
-    A net's first head carries its label; a later head of the same net is
-    joined to it by one met1 box over both, and whatever lies between.
+    A net's first head carries its label, unless the net is unlabelled; a
+    later head of the same net is joined to it by one met1 box over both,
+    and whatever lies between.
     """
     top = new_drawing(new_layout(), name)
+    first = {}
     for index, (w, l, bottom, upper) in enumerate(bodies):
         x = index * PITCH
         low, high = draw_segment(top, Segment(w, l), x, 0.0)
@@ -29,10 +31,12 @@ def layout_of(bodies, name: str = "cell"):
             box = head_to_met1(top, head)
             if net is None:
                 continue
-            if net in top.ports:
-                top.box("met1", top.ports[net][0].box.union(box))
+            if net in first:
+                top.box("met1", first[net].union(box))
             else:
-                top.port(net, "met1", box)
+                first[net] = box
+                if net not in unlabelled:
+                    top.port(net, "met1", box)
     top.label_ports()
     return top
 
@@ -164,6 +168,29 @@ def test_subcircuits_are_flattened(tmp_path, capsys):
     assert code == 0 and out.startswith("Xleft/XR1 P M:")
 
 
+@pytest.mark.parametrize("nets", ["P M", "P M B B"])
+def test_subcircuit_with_the_wrong_net_count(tmp_path, capsys, nets):
+    text = "\n".join([
+        subcircuit("A C S", [resistor("R1", "A", "C", 3.5).replace(" B ", " S ")], "leg"),
+        subcircuit("P M B", [f"Xleft {nets} leg"]),
+    ])
+    code, out, err = check(tmp_path, capsys, layout_of([(0.35, 3.5, "P", "M")]), text)
+    assert code == 2 and out == ""
+    assert f"Xleft: {len(nets.split())} nets on leg, which has 3 ports" in err
+
+
+def test_branches_to_unlabelled_nets_are_not_guessed(tmp_path, capsys):
+    # two chains from P to M in the netlist, whose middles the layout joins into one net
+    drawing = layout_of([(0.35, 3.5, "P", "X"), (0.35, 3.5, "P", "X"),
+                         (0.35, 3.5, "M", "X"), (0.35, 3.5, "M", "X")], unlabelled={"X"})
+    text = subcircuit("P M B", [resistor("R1", "P", "N1", 3.5), resistor("R2", "N1", "M", 3.5),
+                                resistor("R3", "P", "N2", 3.5), resistor("R4", "N2", "M", 3.5)])
+    code, out, err = check(tmp_path, capsys, drawing, text)
+    assert code == 2 and out == ""
+    assert err.startswith("error: cannot pair XR1 (P N1), XR2 (N1 M), XR3 (P N2), XR4 (N2 M), ")
+    assert err.count("the body at") == 4
+
+
 def test_horizontal_body_is_measured_along_its_heads(tmp_path, capsys):
     inner = layout_of([(0.35, 3.5, None, None)], "inner")
     top = new_drawing(inner.layout, "cell")
@@ -203,6 +230,15 @@ def test_bent_body_cannot_be_measured(tmp_path, capsys):
     code, _, err = check(tmp_path, capsys, drawing,
                          subcircuit("P M B", [resistor("R1", "P", "M", 3.5)]))
     assert code == 2 and "not a rectangle" in err
+
+
+def test_poly_body_without_urpm_is_no_resistor(tmp_path, capsys):
+    drawing = layout_of([(0.35, 3.5, "P", "M")])
+    drawing.cell.shapes(drawing.layer_index("urpm")).clear()
+    code, out, err = check(tmp_path, capsys, drawing,
+                           subcircuit("P M B", [resistor("R1", "P", "M", 3.5)]))
+    assert code == 2 and out == ""
+    assert "cannot pair XR1 (P M)" in err and "the body at" not in err
 
 
 def test_body_without_heads_cannot_be_measured(tmp_path, capsys):

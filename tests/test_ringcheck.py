@@ -17,15 +17,15 @@ ROOT = Path(__file__).resolve().parents[1]
 INSIDE = Box(0.0, 0.0, 4.0, 3.0)
 BOTTOM = round(-SPACE - TAP_WIDTH / 2, 4)
 LAYERS = {"tap": (65, 44), "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44),
-          "met1": (68, 20)}
+          "met1": (68, 20), "nsdm": (93, 44), "psdm": (94, 20)}
 
 
-def ringed(tap_types=("p",), cuts=None, pitch=10.0):
+def ringed(tap_types=("p",), cuts=None, pitch=10.0, inside=INSIDE):
     """A flat cell with a ring for each tap type, side by side, and boxes cut out of named layers."""
     layout = new_layout()
     top = new_drawing(layout, "cell")
     for index, tap_type in enumerate(tap_types):
-        box = INSIDE.moved(index * pitch, 0.0)
+        box = inside.moved(index * pitch, 0.0)
         top.box("diff", box)
         ring = guard_ring(layout, f"ring{index}", box, tap_type)
         top.place(ring, 0.0, 0.0)
@@ -46,8 +46,8 @@ def write(drawing, tmp_path: Path) -> Path:
     return path
 
 
-def check(drawing, tmp_path: Path, capsys, cell: str = "cell"):
-    code = ringcheck.main([str(write(drawing, tmp_path)), cell])
+def check(drawing, tmp_path: Path, capsys, cell: str = "cell", options=()):
+    code = ringcheck.main([*options, str(write(drawing, tmp_path)), cell])
     output = capsys.readouterr()
     return code, output.out, output.err
 
@@ -103,6 +103,31 @@ def test_gap_is_found_and_placed(tmp_path, capsys, layers):
             assert found == [], out
 
 
+@pytest.mark.parametrize("tap_type, kind, own, other",
+                         [("p", "ptap", "psdm", "nsdm"), ("n", "ntap", "nsdm", "psdm")])
+def test_stretch_of_the_other_implant_is_a_tap_gap(tmp_path, capsys, tap_type, kind, own, other):
+    drawing = ringed((tap_type,), cuts={own: [across_bottom(1.5, 2.5)]})
+    drawing.box(other, Box(1.5, BOTTOM - 0.33, 2.5, BOTTOM + 0.33))
+    code, out, _ = check(drawing, tmp_path, capsys)
+    assert code == 1
+    assert out.startswith(f"ring 1 ({kind}) open: ")
+    (x, y), = places(out, "tap")
+    assert (x, y) == (pytest.approx(2.0, abs=0.01), pytest.approx(BOTTOM, abs=0.01))
+    assert places(out, "li1") == places(out, "met1") == []
+
+
+@pytest.mark.parametrize("layer", ["li1", "met1"])
+def test_gap_round_a_narrow_inside(tmp_path, capsys, layer):
+    # closing fills an inside narrower than the limit, so it bridges nothing across
+    drawing = ringed(cuts={layer: [Box(-0.2, BOTTOM - 1.0, 0.2, BOTTOM + 1.0)]},
+                     inside=Box(0.0, 0.0, 0.5, 0.5))
+    code, out, _ = check(drawing, tmp_path, capsys)
+    assert code == 1
+    assert out.startswith("ring 1 (ptap) open: ")
+    (x, y), = places(out, layer)
+    assert (x, y) == (pytest.approx(0.0, abs=0.01), pytest.approx(BOTTOM, abs=0.01))
+
+
 @pytest.mark.parametrize("layer", ["tap", "met1"])
 def test_gap_in_a_corner(tmp_path, capsys, layer):
     corner = Box(-SPACE - 1.0, -SPACE - 1.0, -SPACE + 0.3, -SPACE + 0.3)
@@ -136,18 +161,16 @@ def test_tap_cut_twice_is_one_open_ring(tmp_path, capsys):
         pytest.approx(4.0 + SPACE + TAP_WIDTH / 2, abs=0.01)]
 
 
-# the limit of a tap gap
+# the limit of a tap gap, 2 um
 
 def test_tap_gap_just_under_the_limit_is_an_open_ring(tmp_path, capsys):
-    width = ringcheck.GAP_MAX - 0.01
-    code, out, _ = check(ringed(cuts={"tap": [across_bottom(1.0, 1.0 + width)]}), tmp_path, capsys)
+    code, out, _ = check(ringed(cuts={"tap": [across_bottom(1.0, 1.0 + 1.99)]}), tmp_path, capsys)
     assert code == 1
     assert "tap gap at" in out
 
 
 def test_tap_gap_just_over_the_limit_is_no_ring(tmp_path, capsys):
-    width = ringcheck.GAP_MAX + 0.01
-    code, out, err = check(ringed(cuts={"tap": [across_bottom(1.0, 1.0 + width)]}), tmp_path,
+    code, out, err = check(ringed(cuts={"tap": [across_bottom(1.0, 1.0 + 2.01)]}), tmp_path,
                            capsys)
     assert code == 2
     assert "no guard ring" in err
@@ -164,6 +187,49 @@ def test_one_open_ring_of_two_fails(tmp_path, capsys, open_index):
     assert len(lines) == 2
     assert lines[open_index].startswith(f"ring {open_index + 1} (ptap) open: met1 gap at")
     assert lines[1 - open_index] == f"ring {2 - open_index} (ptap) closed"
+
+
+# the count of rings, where one is cut past the limit in every layer
+
+WIDE_CUT = {layer: [across_bottom(10.75, 13.25)] for layer in ("tap", "li1", "met1")}
+
+
+def test_ring_cut_past_the_limit_is_not_counted(tmp_path, capsys):
+    code, out, _ = check(ringed(("p", "p"), cuts=WIDE_CUT), tmp_path, capsys)
+    assert (code, out) == (0, "ring 1 (ptap) closed\n")
+
+
+def test_missing_ring_fails_the_count(tmp_path, capsys):
+    code, out, _ = check(ringed(("p", "p"), cuts=WIDE_CUT), tmp_path, capsys,
+                         options=["--rings", "2"])
+    assert code == 1
+    assert out.splitlines() == [
+        "ring 1 (ptap) closed",
+        "cell: found 1 ring, expected 2; a ring whose tap is open by more than 2 um is not found"]
+
+
+def test_no_ring_found_fails_the_count(tmp_path, capsys):
+    cuts = {layer: WIDE_CUT[layer] + [across_bottom(0.75, 3.25)] for layer in WIDE_CUT}
+    code, out, err = check(ringed(("p", "p"), cuts=cuts), tmp_path, capsys,
+                           options=["--rings", "2"])
+    assert code == 1 and err == ""
+    assert out.startswith("cell: found 0 rings, expected 2;") and "open" in out
+
+
+@pytest.mark.parametrize("rings, code", [("2", 0), ("1", 1), ("3", 1)])
+def test_count_of_closed_rings(tmp_path, capsys, rings, code):
+    found, out, _ = check(ringed(("p", "n")), tmp_path, capsys, options=["--rings", rings])
+    assert found == code
+    assert ("found 2 rings, expected " + rings in out) == bool(code)
+
+
+@pytest.mark.parametrize("rings", ["0", "-1", "two", "1.5", ""])
+def test_bad_ring_count(tmp_path, capsys, rings):
+    path = write(ringed(), tmp_path)
+    with pytest.raises(SystemExit) as stopped:
+        ringcheck.main(["--rings", rings, str(path), "cell"])
+    assert stopped.value.code == 2
+    assert "--rings" in capsys.readouterr().err
 
 
 # what is not a ring
@@ -230,3 +296,6 @@ def test_command_line(tmp_path):
     done = subprocess.run([sys.executable, "-m", "javrin.ringcheck", str(path)],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 2
+    done = subprocess.run([sys.executable, "-m", "javrin.ringcheck", "--rings", "none", str(path),
+                           "cell"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2 and done.stdout == ""

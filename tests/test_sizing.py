@@ -196,3 +196,35 @@ def test_garbled_design_fails(tmp_path):
     malformed = {"tsens_calcell_a": {name: {"w": 1, "l": 1} for name in sizing.DEVICES}}
     with pytest.raises(SizingError, match="malformed"):
         sizing.design_cell(malformed, "tsens_calcell_a")
+
+
+@pytest.mark.parametrize("device", sorted(sizing.DEVICES))
+@pytest.mark.parametrize("temp", ["-40", "27", "125"])
+def test_every_device_must_stay_saturated(device, temp):
+    cell = figures()
+    cell["corners"]["sf"]["margin_v"][device][temp] = -0.001
+    assert not sizing.usable(cell)
+
+
+def test_missing_drawn_area_is_not_usable():
+    cell = figures()
+    del cell["drawn_area_um2"]
+    assert not sizing.usable(cell)
+
+
+def test_residual_in_degrees_by_hand():
+    # copy a alone carries the slope: gains (target / slope_a, 0) leave a's shift over the target
+    weights = sizing.solve_weights([-1.5, 0.0], {"ss": (3.0, 1.0), "ff": (-3.0, 2.0)}, 4.5)
+    gain_a, gain_b = weights.gains
+    shift_ss = gain_a * 3.0 + gain_b * 1.0
+    assert weights.residual_c["ss"] == pytest.approx(shift_ss / 4.5)
+    assert -1.5 * gain_a == pytest.approx(4.5)
+
+
+@pytest.mark.parametrize("sigma_a, sigma_b", [(1.0, 3.0), (3.0, 1.0)])
+def test_pair_sigma_weights_each_cell_by_its_own_gain(sigma_a, sigma_b):
+    first, second = shifted(-1.0, 20.0, -5.0, sigma_a), shifted(-2.0, 3.0, -1.0, sigma_b)
+    score, weights, sigma = sizing.pair_score(first, second)
+    assert sigma == pytest.approx(math.hypot(weights.gains[0] * sigma_a,
+                                             weights.gains[1] * sigma_b))
+    assert abs(weights.gains[0]) != pytest.approx(abs(weights.gains[1]))

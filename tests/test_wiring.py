@@ -116,3 +116,31 @@ def test_missing_environment(tmp_path):
 def test_bad_arguments(tmp_path, arguments):
     done = bench(tmp_path, arguments)
     assert done.returncode == 2 and done.stdout == ""
+
+
+@pytest.mark.parametrize("net", ["Rw3 S S__a 30", "Rw0 D D__n 10"])
+def test_extraction_without_wiring_on_one_net_fails(tmp_path, net):
+    # the net keeps its pieces but loses every resistor between them
+    text = NFET.read_text()
+    if net.startswith("Rw3"):
+        text = text.replace(net + "\n", "").replace("S__a", "S")
+    else:
+        text = "\n".join(line for line in text.splitlines()
+                         if not line.startswith(("Rw0", "Rw1", "Rw2"))).replace("D__a", "D") \
+            .replace("D__b", "D")
+    bare = tmp_path / "one_net.spice"
+    bare.write_text(text + "\n")
+    done = bench(tmp_path, ["prim_nfet_01v8_lvt", "n", "20", "30"], netlist=bare)
+    assert done.returncode == 1 and "no wiring resistance" in done.stderr
+
+
+def test_resistor_across_two_nets_counts_in_neither():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("wiring", BENCH)
+    wiring = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(wiring)
+    values = {"node0": 0.1, "node1": 0.0, "node2": 0.09}
+    nodes = ["D", "S", "D__a"]
+    pieces = [("D", "S", 1000.0), ("D", "D__a", 10.0)]
+    # only the drain's own 10 ohm: 0.01 V across it at 1 mA
+    assert wiring.wiring_ohms(values, pieces, nodes, "d", 1000.0) == pytest.approx(10.0)
