@@ -4,19 +4,12 @@ from pathlib import Path
 
 import numpy as np
 
+from javrin import netlist
 from javrin.spice import SpiceError, simulate
 
 USAGE = "usage: calcell.py CELL"
 GRID = tuple(range(-40, 130, 5))
 TEMPS = tuple(sorted(set(GRID) | {27}))
-
-
-def ports(path: Path, cell: str) -> list[str]:
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise ValueError(f"{path}: no subcircuit {cell}")
 
 
 def deck(header: Path, cells: Path, cell: str, order: list[str], vdd: float) -> str:
@@ -67,11 +60,11 @@ def main(argv: list[str]) -> int:
     cell = argv[0]
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         vdd = float(os.environ["SIGNOFF_VDD"])
-        order = ports(netlist, cell)
-        text = deck(header, netlist, cell, order, vdd)
+        order = netlist.ports(cells, cell)
+        text = deck(header, cells, cell, order, vdd)
     except (KeyError, ValueError, OSError) as error:
         print(f"error: bad argument, environment or netlist: {error}", file=sys.stderr)
         return 2

@@ -32,14 +32,6 @@ def deck(header: Path, cells: Path, cell: str) -> str:
     ]) + "\n"
 
 
-def defines(path: Path, cell: str) -> bool:
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            return True
-    return False
-
-
 def capacitance(header: Path, cells: Path, cell: str, folder: Path) -> float:
     """Capacitance in fF from the first port to the second, each other node held at ground."""
     result = simulate(deck(header, cells, cell), folder)
@@ -75,8 +67,7 @@ def main(argv: list[str]) -> int:
                                        f"a capacitor has two")
         if not extracted.is_file():
             raise OSError(f"no extracted netlist {extracted}")
-        if not defines(extracted, cell):
-            raise netlist.NetlistError(f"{extracted}: no subcircuit {cell}")
+        netlist.ports(extracted, cell)
     except (OSError, netlist.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

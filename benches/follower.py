@@ -2,6 +2,7 @@ import os
 import sys
 from pathlib import Path
 
+from javrin import netlist
 from javrin.spice import SpiceError, simulate
 
 USAGE = "usage: follower.py CELL VS VGS"
@@ -48,14 +49,12 @@ def main(argv: list[str]) -> int:
               f"VDD {vdd} V", file=sys.stderr)
         return 2
     schematic = Path("netlists", f"{cell}.spice").resolve()
-    for path in (schematic, extracted):
-        if not path.is_file():
-            print(f"error: no netlist {path}", file=sys.stderr)
-            return 2
-    for path in (schematic, extracted):
-        if f".subckt {cell} " not in path.read_text():
-            print(f"error: {path} has no subcircuit {cell}", file=sys.stderr)
-            return 2
+    try:
+        for path in (schematic, extracted):
+            netlist.ports(path, cell)
+    except netlist.NetlistError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
 
     currents = {}
     try:

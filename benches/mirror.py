@@ -14,17 +14,6 @@ STEP = 0.01
 NETS = {"IN": "in", "OUT": "out", "S": "0", "B": "0"}
 
 
-def ports(path: Path, cell: str) -> list[str]:
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            if sorted(words[2:]) != sorted(NETS):
-                raise ValueError(f"{path}: {cell} has ports {' '.join(words[2:])}, "
-                                 f"not {' '.join(NETS)}")
-            return words[2:]
-    raise ValueError(f"{path}: no subcircuit {cell}")
-
-
 def deck(header: Path, cells: Path, cell: str, order: list[str], current: float,
          vout: float) -> str:
     lines = [
@@ -86,7 +75,7 @@ def main(argv: list[str]) -> int:
         groups, _ = read_groups(subcircuit, model, {"A": ("IN", "IN", "S", "B"),
                                                     "B": ("OUT", "IN", "S", "B")})
         spread = vth_spread(groups)
-        texts = {view: deck(header, path, cell, ports(path, cell), current, vout)
+        texts = {view: deck(header, path, cell, netlist.ports(path, cell, NETS), current, vout)
                  for view, path in (("extracted", extracted), ("schematic", schematic))}
     except (KeyError, ValueError, OSError) as error:
         print(f"error: bad argument, environment or netlist: {error}", file=sys.stderr)

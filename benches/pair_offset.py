@@ -18,17 +18,6 @@ LOOP_GAIN = 1e8
 BALANCE = 1e-4
 
 
-def ports(path: Path, cell: str) -> list[str]:
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            if sorted(words[2:]) != sorted(NETS):
-                raise ValueError(f"{path}: {cell} has ports {' '.join(words[2:])}, "
-                                 f"not {' '.join(NETS)}")
-            return words[2:]
-    raise ValueError(f"{path}: no subcircuit {cell}")
-
-
 def deck(header: Path, cells: Path, cell: str, order: list[str], vgate: float,
          vdrain: float) -> str:
     return "\n".join([
@@ -83,7 +72,7 @@ def main(argv: list[str]) -> int:
         groups, _ = read_groups(subcircuit, model, {"A": ("DA", "GA", "S", "B"),
                                                     "B": ("DB", "GB", "S", "B")})
         spread = math.sqrt(sum(group.vth_sigma ** 2 for group in groups.values()))
-        texts = {view: deck(header, path, cell, ports(path, cell), vgate, vdrain)
+        texts = {view: deck(header, path, cell, netlist.ports(path, cell, NETS), vgate, vdrain)
                  for view, path in (("extracted", extracted), ("schematic", schematic))}
     except (KeyError, ValueError, OSError) as error:
         print(f"error: bad argument, environment or netlist: {error}", file=sys.stderr)

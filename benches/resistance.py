@@ -20,17 +20,6 @@ PORTS = {
 DRIVEN = {"value": ("p",), "ratio": ("a1", "b1")}
 
 
-def ports(path: Path, cell: str, wanted: dict) -> list[str]:
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            if sorted(words[2:]) != sorted(wanted):
-                raise ValueError(f"{path}: {cell} has ports {' '.join(words[2:])}, "
-                                 f"not {' '.join(wanted)}")
-            return words[2:]
-    raise ValueError(f"{path}: no subcircuit {cell}")
-
-
 def deck(header: Path, cells: Path, cell: str, mode: str, order: list[str]) -> str:
     lines = [
         f"* resistance of {cell}",
@@ -107,7 +96,7 @@ def main(argv: list[str]) -> int:
         if mode == "ratio":
             spread = math.hypot(relative_sigma(subcircuit, "A1", "A2"),
                                 relative_sigma(subcircuit, "B1", "B2"))
-        texts = {view: deck(header, path, cell, mode, ports(path, cell, PORTS[mode]))
+        texts = {view: deck(header, path, cell, mode, netlist.ports(path, cell, PORTS[mode]))
                  for view, path in (("extracted", extracted), ("schematic", schematic))}
     except (KeyError, ValueError, OSError) as error:
         print(f"error: bad argument, environment or netlist: {error}", file=sys.stderr)

@@ -106,6 +106,25 @@ def to_dbox(box: Box) -> kdb.DBox:
     return kdb.DBox(round(box.x0, 3), round(box.y0, 3), round(box.x1, 3), round(box.y1, 3))
 
 
+class LayoutReadError(ValueError):
+    pass
+
+
+def read_cell(path, name: str) -> tuple[kdb.Layout, kdb.Cell]:
+    """One cell of a GDS file; a missing or unreadable file or cell is an error."""
+    if not path.is_file():
+        raise LayoutReadError(f"no layout file {path}")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutReadError(f"{path}: not a readable layout: {error}") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise LayoutReadError(f"{path}: no cell {name}")
+    return layout, cell
+
+
 def new_layout() -> kdb.Layout:
     layout = kdb.Layout()
     layout.dbu = tech.DBU

@@ -48,6 +48,19 @@ class Subcircuit:
                 if model is None or instance.model == KIT_PREFIX + model]
 
 
+def check_finger(device: Instance, model: str) -> Instance:
+    """One finger as the schematics draw it: four nets, nf = 1, and no m or mult above 1."""
+    if len(device.nets) != 4:
+        raise NetlistError(f"{device.name}: {len(device.nets)} nets; a {model} has four, D G S B")
+    if device.number("nf") != 1:
+        raise NetlistError(f"{device.name}: nf = {device.params['nf']}; draw each "
+                           f"finger as its own instance with nf=1")
+    for key in ("m", "mult"):
+        if key in device.params and device.number(key) != 1:
+            raise NetlistError(f"{device.name}: {key} must be 1; repeat the instance")
+    return device
+
+
 def logical_lines(text: str) -> list[str]:
     lines = []
     for raw in text.splitlines():
@@ -99,6 +112,27 @@ def parse(text: str) -> dict[str, Subcircuit]:
     if current is not None:
         raise NetlistError(f".subckt {current.name} has no .ends")
     return subcircuits
+
+
+def ports(path: str | Path, cell: str, expected=None) -> list[str]:
+    """The port order of one subcircuit, read from its .subckt line alone.
+
+    Extracted netlists hold R and C elements that parse refuses, so the
+    benches read only the header. With expected, the ports must be exactly
+    those names in any order.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"no netlist at {path}")
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            found = [word for word in words[2:] if "=" not in word]
+            if expected is not None and sorted(found) != sorted(expected):
+                raise NetlistError(f"{path}: {cell} has ports {' '.join(found)}, "
+                                   f"not {' '.join(expected)}")
+            return found
+    raise NetlistError(f"{path}: no subcircuit {cell}")
 
 
 def read(path: str | Path, cell: str | None = None) -> Subcircuit:

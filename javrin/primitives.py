@@ -17,15 +17,7 @@ def one_finger_devices(subcircuit: netlist.Subcircuit, model: str) -> list[netli
     if len(devices) != len(subcircuit.instances):
         raise netlist.NetlistError(f"{subcircuit.name}: holds devices other than {model}")
     for device in devices:
-        if len(device.nets) != 4:
-            raise netlist.NetlistError(f"{device.name}: {len(device.nets)} nets; a {model} "
-                                       f"has four, D G S B")
-        if device.number("nf") != 1:
-            raise netlist.NetlistError(f"{device.name}: nf = {device.params['nf']}; draw each "
-                                       f"finger as its own instance with nf=1")
-        for key in ("m", "mult"):
-            if key in device.params and device.number(key) != 1:
-                raise netlist.NetlistError(f"{device.name}: {key} must be 1; repeat the instance")
+        netlist.check_finger(device, model)
     return devices
 
 

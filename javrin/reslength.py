@@ -7,6 +7,7 @@ import klayout.db as kdb
 
 from javrin import netlist, tech
 from javrin.devices.resistor import Segment, is_resistor, segment_of
+from javrin.layout import LayoutReadError, read_cell
 
 # a drawn length or width may differ from the netlist's by this much (um)
 TOLERANCE = 0.01
@@ -90,20 +91,6 @@ def read_netlist(path: Path, cell: str) -> list[Listed]:
 
 
 # layout
-
-def load(path: Path, cell_name: str) -> tuple[kdb.Layout, kdb.Cell]:
-    if not path.is_file():
-        raise LengthError(f"no layout file {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LengthError(f"{path}: not a readable layout: {error}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise LengthError(f"{path}: no cell {cell_name}")
-    return layout, cell
-
 
 def top_labels(layout: kdb.Layout, cell: kdb.Cell) -> list[tuple[str, str, kdb.DPoint]]:
     """Texts on the label or drawing purpose of each conductor, in the top cell only."""
@@ -271,12 +258,12 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     try:
         listed = read_netlist(args.netlist, args.cell)
-        layout, cell = load(args.gds, args.cell)
+        layout, cell = read_cell(args.gds, args.cell)
         found = drawn(layout, cell)
         if not listed and not found.bodies:
             raise LengthError(f"{args.cell} holds no res_xhigh_po")
         pairs = pair(found.bodies, found.names, listed)
-    except LengthError as error:
+    except (LengthError, LayoutReadError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     failed = 0

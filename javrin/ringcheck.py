@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from javrin import tech
+from javrin.layout import LayoutReadError, read_cell
 
 # a tap is taken for a ring when closing its gaps up to this wide (um) surrounds other active area
 GAP_MAX = 2.0
@@ -34,20 +35,6 @@ class Ring:
             return f"ring {number} ({self.kind}) closed"
         places = [f"{layer} {place}" for layer, found in self.gaps.items() for place in found]
         return f"ring {number} ({self.kind}) open: " + ", ".join(places)
-
-
-def load(path: Path, cell_name: str) -> tuple[kdb.Layout, kdb.Cell]:
-    if not path.is_file():
-        raise RingError(f"no layout file {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"{path}: not a readable layout: {error}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise RingError(f"{path}: no cell {cell_name}")
-    return layout, cell
 
 
 def flat(layout: kdb.Layout, cell: kdb.Cell, name: str) -> kdb.Region:
@@ -183,9 +170,9 @@ def main(argv=None) -> int:
                         help="the number of rings the cell must hold")
     args = parser.parse_args(argv)
     try:
-        layout, cell = load(args.gds, args.cell)
+        layout, cell = read_cell(args.gds, args.cell)
         rings = find_rings(layout, cell)
-    except RingError as error:
+    except (RingError, LayoutReadError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     if not rings and args.rings is None:

@@ -33,6 +33,10 @@ def edited(old, new):
      "XMN3_1 n1 VCM VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.5", "differ"),
     ("XMN3_1 n1 VCM VSS VSS", "XMN3_1 n2 VCM VSS VSS", "differ"),
     ("XMN3_1 ", "XQ1 ", "not a finger"),
+    ("XMN3_1 n1 VCM VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=1 m=1",
+     "XMN3_1 n1 VCM VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=1 m=2", "m must be 1"),
+    ("XMN3_1 n1 VCM VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=1",
+     "XMN3_1 n1 VCM VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=2", "nf = 2"),
 ])
 def test_malformed_fingers_are_refused(old, new, message):
     with pytest.raises(netlist.NetlistError, match=message):

@@ -144,3 +144,27 @@ def test_mult_other_than_one_is_refused():
 def test_finger_with_drain_and_source_swapped_is_one_device():
     text = subcircuit(device("XM1"), device("XM2", "S G D B"), device("XM3"))
     assert params(text).nf == 3
+
+
+def test_ports_read_from_the_header_alone(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell A B\n+ C\nR1 A B 1k\nC1 B C 1f\n.ends\n")
+    assert netlist.ports(path, "cell") == ["A", "B", "C"]
+    assert netlist.ports(path, "cell", ["C", "A", "B"]) == ["A", "B", "C"]
+
+
+@pytest.mark.parametrize("cell, expected, message", [
+    ("nokit_cell", None, "no subcircuit nokit_cell"),
+    ("cell", ["A", "B", "D"], "not A B D"),
+    ("cell", ["A", "B"], "not A B"),
+])
+def test_ports_refused(tmp_path, cell, expected, message):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell A B C\n.ends\n")
+    with pytest.raises(NetlistError, match=message):
+        netlist.ports(path, cell, expected)
+
+
+def test_ports_of_a_missing_netlist(tmp_path):
+    with pytest.raises(NetlistError, match="no netlist"):
+        netlist.ports(tmp_path / "absent.spice", "cell")

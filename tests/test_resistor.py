@@ -6,7 +6,7 @@ import pytest
 from javrin import netlist, reslength, tech
 from javrin.devices import resistor
 from javrin.devices.resistor import HEAD, Segment, SizeError, chain, check, resistance, segment
-from javrin.layout import new_layout, write_gds
+from javrin.layout import new_layout, read_cell, write_gds
 from javrin.spice import run
 
 WIDTHS = sorted(resistor.WIDTHS)
@@ -105,7 +105,7 @@ def write_labelled(drawing, path):
 
 def bodies_and_names(drawing, tmp_path):
     path = write_labelled(drawing, tmp_path / "cell.gds")
-    layout, cell = reslength.load(path, drawing.cell.name)
+    layout, cell = read_cell(path, drawing.cell.name)
     found = reslength.drawn(layout, cell)
     return found.bodies, found.names
 

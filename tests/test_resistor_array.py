@@ -3,7 +3,7 @@ import pytest
 from javrin import reslength
 from javrin.composites.resistor_array import Resistor, assign, parse_pattern, resistor_array, tracks
 from javrin.devices.resistor import Segment, SizeError
-from javrin.layout import new_layout, write_gds
+from javrin.layout import new_layout, read_cell, write_gds
 
 UNIT = Segment(0.35, 2.0)
 SERIES = [Resistor("A", ("A1", "A2")), Resistor("B", ("B1", "B2"))]
@@ -106,7 +106,7 @@ def test_drawn_array_matches_its_pattern(tmp_path, pattern, resistors, dummies):
     drawing.label_ports()
     path = tmp_path / "array.gds"
     write_gds(drawing, str(path))
-    layout, cell = reslength.load(path, "array")
+    layout, cell = read_cell(path, "array")
     found = reslength.drawn(layout, cell)
     expected = listed(pattern, resistors, dummies)
     pairs = reslength.pair(found.bodies, found.names, expected)

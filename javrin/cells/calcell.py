@@ -43,8 +43,7 @@ def devices(subcircuit: netlist.Subcircuit) -> dict[str, Device]:
         first = fingers[0]
         model = first.model.removeprefix(netlist.KIT_PREFIX)
         for finger in fingers:
-            if finger.number("nf") != 1:
-                raise netlist.NetlistError(f"{finger.name}: draw one instance a finger")
+            netlist.check_finger(finger, model)
             if (finger.model, finger.number("w"), finger.number("l"), finger.nets) != \
                     (first.model, first.number("w"), first.number("l"), first.nets):
                 raise netlist.NetlistError(f"{finger.name}: fingers of {name} differ")
