@@ -42,8 +42,8 @@ Sign-off
 Magic), LVS (Magic and netgen; the layout's dummies are dropped as shorted devices) and
 extraction, and runs the cells' rows on the extracted netlists. ``make ringcheck`` runs
 ``python -m javrin.ringcheck`` on both, which must print both rings of each cell closed.
-In the run of 2026-12-24 at 05:22 UTC (on commit 6bcdb34 with the layout not yet
-committed):
+In the run of ``signoff run -j 8 signoff/tsens.toml`` on 2026-12-24, 06:27 to 06:28 UTC,
+on commit 5d08657:
 
 .. list-table::
    :header-rows: 1

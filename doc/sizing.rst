@@ -41,7 +41,7 @@ MN4, so OUT is V_GS(MN5) + V_GS(MN4) (equation (5)). MN5's body sits at VSS.
      - VSS
      - VSS
 
-``javrin/sizing.py`` evaluates candidate sizings with ngspice at VDD = 1.2 V and
+``javrin/sizing.py`` evaluates candidate sizings on the schematic with ngspice at VDD = 1.2 V and
 VCM = 0.6 V, over tt, ss, ff, sf and fs and at the 34 temperatures from -40 to 125 C
 and 27 C, and writes the chosen pair with its figures to ``design/sizing.toml``.
 ``python -m javrin.sizing schematics`` draws both xschem schematics and symbols from that

@@ -135,11 +135,13 @@ drawn around it, and ``python -m javrin.ringcheck`` holds the ring itself (see
      - 14.28 + 99.05 + 0.16 = 113.5
      - 217.25, 113.79
 
-The extracted column comes from ``signoff run signoff/primitives.toml`` over tt, ss, ff,
-sf and fs (a range where the corners differ, because the fingers share current slightly
-differently). Every extracted value lies within 1.3 % of the hand value, and the rows
-hold each within 3 %. The triode and saturation currents of the extracted views lie
-within 0.07 % of the schematic with the hand resistances in series, against drops of
+The extracted column comes from ``signoff run -j 8 signoff/primitives.toml`` on
+2026-12-24, 06:25 to 06:27 UTC, on commit 5d08657, over tt, ss, ff, sf and fs. Where the
+column gives a range, the corners differ because the fingers share current slightly
+differently. The first run with these rows, before the ring cells existed, gave the same
+values. Every extracted value lies within 1.3 % of the hand value, and the rows hold
+each within 3 %. The triode and saturation currents of the extracted views lie within
+0.07 % of the schematic with the hand resistances in series, against drops at tt of
 0.2 % (L 20 um) to 17.9 % (the via stack cell) from the bare schematic.
 
 What the rows can see
