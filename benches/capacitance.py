@@ -4,9 +4,9 @@ import sys
 from pathlib import Path
 
 from javrin import netlist
-from javrin.spice import SpiceError, simulate
+from javrin.spice import SpiceError, by_setting, simulate
 
-USAGE = "usage: capacitance.py CELL"
+USAGE = "usage: capacitance.py CELL typ=FF high=FF low=FF   (hand values by $SIGNOFF_CAP)"
 
 FREQUENCY = 1e6
 # a larger in-phase current means the plates leak or a resistor stands between them
@@ -48,16 +48,21 @@ def capacitance(header: Path, cells: Path, cell: str, folder: Path) -> float:
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 1:
+    if len(argv) != 4:
         print(USAGE, file=sys.stderr)
         return 2
     cell = argv[0]
     try:
+        hand = by_setting(argv[1:], os.environ["SIGNOFF_CAP"])
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         extracted = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     except KeyError as error:
         print(f"error: environment lacks {error}", file=sys.stderr)
+        return 2
+    except ValueError as error:
+        print(f"error: bad hand values: {error}", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     schematic = Path("netlists", f"{cell}.spice").resolve()
     try:
@@ -85,6 +90,8 @@ def main(argv: list[str]) -> int:
     print(f"c_ff = {measured:.8g}")
     print(f"c_schematic_ff = {reference:.8g}")
     print(f"error_pct = {error_pct:.6g}")
+    print(f"c_hand_ff = {hand:.8g}")
+    print(f"hand_error_pct = {(measured - hand) / hand * 100:.6g}")
     return 0
 
 

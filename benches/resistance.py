@@ -5,9 +5,9 @@ from pathlib import Path
 
 from javrin import netlist
 from javrin.devices.resistor import MISMATCH, is_resistor, segment_of
-from javrin.spice import SpiceError, simulate
+from javrin.spice import SpiceError, by_setting, simulate
 
-USAGE = """usage: resistance.py value CELL HAND_OHMS   (ports P M B)
+USAGE = """usage: resistance.py value CELL typ=OHMS high=OHMS low=OHMS   (ports P M B; hand values by $SIGNOFF_RES)
        resistance.py ratio CELL              (ports A1 A2 B1 B2 VSS; ratio is B over A)"""
 
 # small against the kit's voltage and substrate coefficients, which move R by parts in 1e6 here
@@ -78,14 +78,12 @@ def relative_sigma(subcircuit: netlist.Subcircuit, first: str, second: str) -> f
 
 
 def main(argv: list[str]) -> int:
-    if not argv or argv[0] not in PORTS or len(argv) != {"value": 3, "ratio": 2}[argv[0]]:
+    if not argv or argv[0] not in PORTS or len(argv) != {"value": 5, "ratio": 2}[argv[0]]:
         print(USAGE, file=sys.stderr)
         return 2
     mode, cell = argv[0], argv[1]
     try:
-        hand = float(argv[2]) if mode == "value" else None
-        if hand is not None and not (hand > 0 and math.isfinite(hand)):
-            raise ValueError("the hand calculation must be a positive number of ohms")
+        hand = by_setting(argv[2:], os.environ["SIGNOFF_RES"]) if mode == "value" else None
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         extracted = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()

@@ -121,54 +121,83 @@ The kit simulates the device with ``C = ca (W + dw) (L + dw)`` in
 ``sw_cap_mim_ca`` is 2e-15 F/um2 and ``sw_cap_mim_dw`` is 0.15 um
 (``continuous/parameters_cap_nom.spice``, lines 20 and 21).
 
-The hand calculation uses the model card's area and perimeter constants, camimc = 2.00
-fF/um2 and cpmimc = 0.19 fF/um (``libs.tech/combined/rescap/res_typical__cap_typical__lin.spice``,
-lines 4 and 5), in the card's form ``C = camimc W L + 2 cpmimc (W + L)``
-(``libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice``, lines 23 and 24).
-The card's m3_dw of -0.025 um is left out, which lowers the value by 0.4 %. For the test
-cell's W 10 um and L 15 um this gives 300.0 + 9.5 = 309.5 fF. The simulation model gives
-307.5 fF, 0.6 % below it.
+The hand calculation follows the simulation model, ``C = ca (W + dw) (L + dw)``, with the
+area capacitance ``ca`` and the growth ``dw`` of the corner's cap setting
+(``continuous/parameters_cap_nom.spice``, ``_high`` and ``_low``, lines 20 and 21). The
+older card in ``libs.tech/combined/rescap/res_typical__cap_typical__lin.spice`` gives
+2.00 fF/um2 of area and 0.19 fF/um of perimeter, 309.5 fF, 0.6 % above the typical model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cap setting
+     - Corners
+     - ca (fF/um2)
+     - dw (um)
+     - W 10 um, L 15 um
+   * - typical
+     - tt, sf, fs
+     - 2.00
+     - 0.150
+     - 307.55 fF
+   * - high
+     - ss
+     - 2.23
+     - 0.245
+     - 348.29 fF
+   * - low
+     - ff
+     - 1.78
+     - 0.055
+     - 269.45 fF
 
 ``benches/capacitance.py CELL`` applies 1 V AC at 1 MHz to the cell's first port and holds
 the second at 0 V through a source whose current it reads, so the capacitance is the
 imaginary part of that current over 2 pi f. Each plate's load to ground stays out of the
 figure. It runs the extracted netlist and the schematic and prints ``c_ff``,
-``c_schematic_ff`` and ``error_pct``. It exits 1 when ngspice fails, when the value is not
+``c_schematic_ff`` and ``error_pct``, and ``c_hand_ff`` and ``hand_error_pct`` against
+the hand value given for the corner's ``SIGNOFF_CAP``
+(``capacitance.py CELL typ=FF high=FF low=FF``). It exits 1 when ngspice fails, when the value is not
 positive, or when the in-phase current exceeds 1 % of the capacitive one. It exits 2 on
-missing environment, a missing netlist or subcircuit, or a cell without exactly two ports.
-
-The primitives' corners set no ``cap``, so every corner reads the nominal
-``parameters_cap_nom.spice`` and the five rows are equal.
+missing environment, a missing netlist or subcircuit, a cell without exactly two ports,
+or hand values that are not three positive numbers for typ, high and low.
 
 Results
 -------
 
-``signoff run -j 3 signoff/primitives.toml`` on 2026-12-24, 05:24 to 05:26 UTC, on commit
-9c4a495 with the capacitor not yet committed, passed DRC, LVS and extraction of
-``prim_cap_mim`` and gave the same figures at tt, ss, ff, sf and fs.
+``signoff run -j 8 signoff/primitives.toml`` on 2026-12-24 at 07:50 UTC, on commit
+ace2849 with the corners' cap settings not yet committed, passed DRC, LVS and extraction
+of ``prim_cap_mim``. sf and fs give the tt figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Extracted
-     - Reference
-   * - ``cap_mim_value``
-     - 294.03 to 324.97 fF
-     - 320.73 fF
-     - hand calculation 309.5 fF (+3.6 %)
+     - tt
+     - ss (cap high)
+     - ff (cap low)
+   * - ``cap_mim_hand_error``
+     - -5 to 5 %
+     - +4.28 % (320.73 fF)
+     - +3.79 % (361.47 fF)
+     - +4.89 % (282.63 fF)
    * - ``cap_mim_error``
      - -2 to 2 %
      - +4.29 %, open
-     - schematic 307.55 fF
+     - +3.78 %, open
+     - +4.89 %, open
+
+At ff the hand row has 0.11 % of margin, and the whole of its error is the 13.18 fF that
+Magic adds (below), which weighs most against the smallest device value.
 
 ``cap_mim_error`` stands on ``signoff/pending``. Magic extracts the device at the
 schematic's W and L, and then adds 13.18 fF between the plates, because it counts the
 met4 plate as overlap to the met3 below (84.03 aF/um2 and 70.52 aF/um of side overlap,
 ``sky130A.tech`` lines 5305 and 5306). The tech puts capm on a plane outside the metal
 order (its note at line 4897), so capm does not shield in the extraction, although in
-silicon met4 sees only capm, its own net. The area term alone gives 140.4 um2 of met4 times
+silicon met4 sees only capm, its own net. The excess is 13.18 fF at every cap setting,
+so it is a fixed capacitance of the drawing and no part of the device. The area term alone gives 140.4 um2 of met4 times
 84.03 aF/um2, 11.80 fF, and the fringe to the met3 rim gives the rest. The excess is 4.1 %
 at 2 by 2 um and 4.2 % at 30 by 30 um, so every extracted MIM reads about 4 % high, which
 makes a Miller capacitor look larger and the loop look more stable than it is by that much.

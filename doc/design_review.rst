@@ -584,3 +584,39 @@ infinite, not a pass), the capacitance bench's leak limit pinned to 2 %, and the
 benches wiring.py, follower.py and capacitance.py, which place the device by the
 schematic's port order. signoff's extracted netlists keep the schematic's port order,
 so the last cannot bite in a sign-off run.
+
+Found by measuring the landed work
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Found
+     - Consequence
+     - Covered by
+   * - A sign-off run typed as the README showed it, without ``build/venv/bin`` on PATH,
+       ended SIGNOFF FAIL: every bench stopped with ``No module named 'javrin'``.
+     - Every command in the configurations calls ``build/venv/bin/python``, and the
+       README gives the exact commands.
+     - ``tests/test_commands.py`` runs the first bench of each configuration from the
+       root with the venv off PATH, and checks that every Python command names the
+       venv's interpreter. Both failed on the old configurations.
+   * - ``javrin/primitives.py`` and nine library files imported each other in a circle.
+     - The MOS test cells and the reading of a one-device netlist moved to
+       ``javrin/devices/mos_cells.py`` and the netlist folder to ``javrin/netlist.py``.
+       ``python -m javrin.gdsdiff`` showed all 19 layouts, shapes and labels, unchanged.
+     - ``tests/test_imports.py`` walks every import of ``javrin/``, those inside functions
+       too, and fails on any group of files that reach each other. It found the circle
+       on the old tree.
+   * - The primitives ran with resistors and capacitors typical at every corner.
+     - ss runs with both high and ff with both low. The resistor and MIM rows compare
+       with the hand value of the corner's setting. The MIM's hand row passes at ff by
+       0.11 %, all of its error being the 13.18 fF that Magic adds.
+     - The rows ``res_min_hand_error``, ``res_chain_hand_error`` and
+       ``cap_mim_hand_error``; ``doc/resistors.rst``, ``doc/capacitor.rst``.
+   * - Magic writes wire resistance at the typical values whatever the corner, while the
+       kit's high setting raises vias and contacts by up to 2.6 times.
+     - The wiring rows and every extracted view see typical wiring at ss and ff.
+     - Not covered. A tool limit, named in ``doc/wiring.rst``. The sensor's wiring is
+       small against its res_xhigh_po, which the models do move.

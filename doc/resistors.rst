@@ -147,9 +147,10 @@ sigma is sigma_u = 4.64 / sqrt(1.41 x 20) = 0.874 %, and its sigma is 4 x 0.0087
 Benches and rows
 ----------------
 
-``benches/resistance.py value CELL HAND_OHMS`` holds P at 1 mV with M and B at 0 V and
-prints the resistance of the extracted netlist and of the schematic, their difference
-and the difference from the hand calculation. ``benches/resistance.py ratio CELL``
+``benches/resistance.py value CELL typ=OHMS high=OHMS low=OHMS`` holds P at 1 mV with M
+and B at 0 V and prints the resistance of the extracted netlist and of the schematic,
+their difference and the difference from the hand calculation at the corner's res
+setting, which signoff gives in ``SIGNOFF_RES``. ``benches/resistance.py ratio CELL``
 drives A1 and B1 at 1 mV with everything else at 0 V and prints R_A, R_B, B over A for
 both views and ``sigma_hand``, the ratio times the kit's sigma of each resistor's units
 in quadrature. The units of a resistor are the res_xhigh_po met in the schematic on the
@@ -159,47 +160,80 @@ port. At 1 mV the kit's voltage and substrate coefficients move R by parts in a
 million. Under mismatch the views draw their numbers in different orders, so the
 comparison of the views is printed only at corners.
 
-``signoff run -j 3 signoff/primitives.toml`` on 2026-12-24, 05:43 to 05:46 UTC, on
-commit 9c4a495 with the resistors not yet committed, passed DRC, LVS and extraction of
-the three cells, the fault below and these rows. It ended SIGNOFF OPEN on the MIM
-capacitor's row ``cap_mim_error``, which stands on ``signoff/pending``. The five corners
-leave resistors typical, so every corner gives the same value.
+The primitives run at the sensor's corners, so ss reads ``parameters_res_high.spice`` and
+ff ``parameters_res_low.spice``. There the sheet is 2300 and 1700 Ohm a square and the
+heads are 1.125 and 0.875 times their typical value, and the hand calculation above
+gives these values. The fet corners also move ``sw_polycd`` by 5.5e-9, which the card
+adds to W in um, so it changes nothing here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Typical (tt, sf, fs)
+     - High (ss)
+     - Low (ff)
+   * - ``prim_res_xhigh_po_min``
+     - 25602.8 Ohm
+     - 29437.6 Ohm
+     - 21768.0 Ohm
+   * - ``prim_res_xhigh_po_chain``
+     - 18274.3 Ohm
+     - 21011.5 Ohm
+     - 15537.1 Ohm
+
+``signoff run -j 8 signoff/primitives.toml`` on 2026-12-24 at 07:50 UTC, on commit
+ace2849 with this change not yet committed, passed DRC, LVS and extraction of the three
+cells, the fault below and these rows. It ended SIGNOFF OPEN on the MIM capacitor's row
+``cap_mim_error``, which stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Measured
-     - Hand
+     - tt
+     - ss
+     - ff
    * - ``res_min_error``
      - within 1 %
      - +0.130 %
-     -
-   * - ``res_min_ohm``
-     - 25346.8 to 25858.8 Ohm
-     - 25636.1 Ohm
-     - 25602.8 Ohm
+     - +0.113 %
+     - +0.153 %
+   * - ``res_min_hand_error``
+     - within 1 %
+     - +0.130 % (25636.1 Ohm)
+     - +0.113 % (29470.9 Ohm)
+     - +0.153 % (21801.3 Ohm)
    * - ``res_chain_error``
      - within 1 %
      - +0.050 %
-     -
-   * - ``res_chain_ohm``
-     - 18091.6 to 18457.0 Ohm
-     - 18283.4 Ohm
-     - 18274.3 Ohm
+     - +0.043 %
+     - +0.059 %
+   * - ``res_chain_hand_error``
+     - within 1 %
+     - +0.050 % (18283.4 Ohm)
+     - +0.043 % (21020.6 Ohm)
+     - +0.059 % (15546.2 Ohm)
    * - ``res_array_ratio_error``
      - within 0.5 %
      - -0.051 %
-     - 4
+     - -0.044 %
+     - -0.060 %
    * - ``res_array_ratio_sigma``
-     - 0.02447 to 0.04893, 40 samples
-     - 0.0379
-     - 0.0350
+     - 0.02447 to 0.04893, 40 samples at tt
+     - 0.0379 (hand 0.0350)
+     -
+     -
    * - ``res_array_ratio_sigma_schematic``
-     - 0.02447 to 0.04893, 40 samples
-     - 0.0385
-     - 0.0350
+     - 0.02447 to 0.04893, 40 samples at tt
+     - 0.0385 (hand 0.0350)
+     -
+     -
+
+sf and fs give the tt values. The wiring adds the same ohms at every corner, because
+Magic's extraction holds the typical sheet resistances, so the relative error is largest
+at ff, where the body is lowest.
 
 The extracted views are higher by their wiring. At W 0.35 um each head adds about 17 Ohm
 of li1, contact and mcon. The chain's joins were first drawn in li1, where Magic puts

@@ -144,6 +144,15 @@ each within 3 %. The triode and saturation currents of the extracted views lie w
 0.07 % of the schematic with the hand resistances in series, against drops at tt of
 0.2 % (L 20 um) to 17.9 % (the via stack cell) from the bare schematic.
 
+Since the primitives run at the sensor's corners, ss sets the kit's resistors high and ff
+sets them low. In ``parameters_res_high.spice`` the metal sheets rise by about 15 % and the
+via and contact resistances by up to 2.6 times (``sw_rcl1`` from 9.3 to 18.6 Ohm, ``sw_rcvia`` from 4.5 to
+11.85 Ohm), and the low file lowers them. Magic writes the wiring as plain resistors at the typical values of
+``sky130A.tech``, so the extracted netlist and these rows are the same at every corner. The
+hand values above are the typical ones for that reason, and the run on 2026-12-24 at
+07:50 UTC, on commit ace2849 with the corners' settings not yet committed, met every wiring
+row at the five corners.
+
 What the rows can see
 ---------------------
 

@@ -2,6 +2,9 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+# the committed netlists, relative to the project's root
+NETLISTS = Path("netlists")
+
 KIT_PREFIX = "sky130_fd_pr__"
 ABSOLUTE = re.compile(r"(^|[\s'\"=])/[A-Za-z]")
 
@@ -144,6 +147,11 @@ def read(path: str | Path, cell: str | None = None) -> Subcircuit:
     if name not in subcircuits:
         raise NetlistError(f"{path} has no .subckt {name}")
     return subcircuits[name]
+
+
+def read_cell(name: str) -> Subcircuit:
+    """A cell's subcircuit from its committed netlist, which every layout reads."""
+    return read(NETLISTS / f"{name}.spice", name)
 
 
 def normalise(text: str, source: str) -> str:

@@ -90,6 +90,31 @@ def section_lines(section: str) -> list[str]:
     raise SpiceError(f"{path}: no complete section {section}")
 
 
+# the res and cap settings of a corner, as signoff names them in SIGNOFF_RES and SIGNOFF_CAP
+SETTINGS = ("typ", "high", "low")
+
+
+def by_setting(words, setting: str) -> float:
+    """The positive value given for setting, from words typ=X high=Y low=Z, each once."""
+    values = {}
+    for word in words:
+        key, equals, text = word.partition("=")
+        if not equals or key not in SETTINGS or key in values:
+            raise ValueError(f"{word!r}: give typ=, high= and low= once each")
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{word!r}: not a number") from None
+        if not (value > 0 and math.isfinite(value)):
+            raise ValueError(f"{word!r}: not a positive number")
+        values[key] = value
+    if set(values) != set(SETTINGS):
+        raise ValueError(f"values for {', '.join(sorted(set(SETTINGS) - set(values)))} are missing")
+    if setting not in values:
+        raise ValueError(f"no value for the setting {setting!r}")
+    return values[setting]
+
+
 def new_folder() -> Path:
     BUILD.mkdir(parents=True, exist_ok=True)
     return Path(tempfile.mkdtemp(prefix="run-", dir=BUILD))

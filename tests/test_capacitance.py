@@ -26,9 +26,13 @@ def header(tmp_path: Path) -> Path:
     return path
 
 
-def bench(tmp_path: Path, arguments=(CELL,), netlist: Path = KNOWN, **overrides):
+HANDS = ("typ=307.55", "high=348.29", "low=269.45")
+
+
+def bench(tmp_path: Path, arguments=(CELL, *HANDS), netlist: Path = KNOWN, **overrides):
     environment = dict(os.environ, SIGNOFF_HEADER=str(header(tmp_path)),
-                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "run"))
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "run"),
+                       SIGNOFF_CAP="typ")
     for key, value in overrides.items():
         if value is None:
             environment.pop(key)
@@ -59,6 +63,22 @@ def test_known_capacitance_is_measured(tmp_path):
     assert values["c_ff"] == pytest.approx(KNOWN_FF, rel=1e-6)
     assert values["c_schematic_ff"] == pytest.approx(SCHEMATIC_FF, rel=1e-6)
     assert values["error_pct"] == pytest.approx((KNOWN_FF / SCHEMATIC_FF - 1) * 100, abs=1e-4)
+    assert values["c_hand_ff"] == 307.55
+    assert values["hand_error_pct"] == pytest.approx((KNOWN_FF / 307.55 - 1) * 100, abs=1e-4)
+
+
+# the hand value follows the corner's cap setting, high and low not swapped
+@pytest.mark.parametrize("setting, hands, expected", [
+    ("high", ("typ=307.55", "high=290", "low=310"), 290.0),
+    ("low", ("typ=307.55", "high=290", "low=310"), 310.0),
+    ("high", ("typ=307.55", "high=310", "low=290"), 310.0),
+])
+def test_hand_value_of_the_corner(tmp_path, setting, hands, expected):
+    done = bench(tmp_path, (CELL, *hands), SIGNOFF_CAP=setting)
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    assert values["c_hand_ff"] == expected
+    assert values["hand_error_pct"] == pytest.approx((KNOWN_FF / expected - 1) * 100, abs=1e-4)
 
 
 @pytest.mark.parametrize("value, sign", [("180f", -1), ("220f", 1)])
@@ -110,7 +130,12 @@ def test_missing_netlist_fails(tmp_path):
     assert done.returncode == 2 and "absent.spice" in done.stderr
 
 
-@pytest.mark.parametrize("variable", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
+def test_unknown_cap_setting_fails(tmp_path):
+    done = bench(tmp_path, SIGNOFF_CAP="nokit")
+    assert done.returncode == 2 and "nokit" in done.stderr and done.stdout == ""
+
+
+@pytest.mark.parametrize("variable", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CAP"])
 def test_missing_environment(tmp_path, variable):
     done = bench(tmp_path, **{variable: None})
     assert done.returncode == 2 and variable in done.stderr and done.stdout == ""
@@ -118,9 +143,13 @@ def test_missing_environment(tmp_path, variable):
 
 @pytest.mark.parametrize("arguments, reason", [
     ([], "usage"),
-    ([CELL, CELL], "usage"),
-    (["nokit_cell"], "no netlist"),
-    (["prim_via_stack"], "4 ports"),
+    ([CELL], "usage"),
+    ([CELL, CELL, *HANDS[1:]], "give typ="),
+    ([CELL, "typ=0", *HANDS[1:]], "not a positive number"),
+    ([CELL, "typ=many", *HANDS[1:]], "not a number"),
+    ([CELL, HANDS[0], HANDS[0], HANDS[2]], "give typ="),
+    (["nokit_cell", *HANDS], "no netlist"),
+    (["prim_via_stack", *HANDS], "4 ports"),
 ])
 def test_bad_arguments(tmp_path, arguments, reason):
     done = bench(tmp_path, arguments)

@@ -4,6 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from javrin import netlist, primitives
+from javrin.devices import mos_cells
 from javrin.devices.mos import MosParams
 from javrin.netlist import NetlistError
 
@@ -23,7 +24,7 @@ def device(name: str, nets: str = "D G S B", w: str = "1", l: str = "0.15",
 
 
 def params(text: str, model: str = "nfet_01v8_lvt") -> MosParams:
-    return primitives.device_params(netlist.parse(text)["cell"], model)
+    return mos_cells.device_params(netlist.parse(text)["cell"], model)
 
 
 # schematic to device parameters

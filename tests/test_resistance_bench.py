@@ -17,6 +17,11 @@ BENCH = ROOT / "benches" / "resistance.py"
 MIN_CELL = "prim_res_xhigh_po_min"
 ARRAY_CELL = "prim_res_array"
 WIRE = 100.0
+HANDS = ["typ=25602.8", "high=29437.6", "low=21768.0"]
+
+
+def hands(typ: float, high: float = 29437.6, low: float = 21768.0) -> list[str]:
+    return [f"typ={typ!r}", f"high={high!r}", f"low={low!r}"]
 
 
 def header(tmp_path: Path, section: str = "tt", seed: int | None = None) -> Path:
@@ -48,7 +53,8 @@ def bench(tmp_path: Path, arguments, netlist: Path, section: str = "tt", seed=No
           cwd: Path = ROOT, **overrides):
     environment = dict(os.environ, SIGNOFF_HEADER=str(header(tmp_path, section, seed)),
                        SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "run"),
-                       SIGNOFF_VDD="1.2", SIGNOFF_SEED="" if seed is None else str(seed))
+                       SIGNOFF_VDD="1.2", SIGNOFF_SEED="" if seed is None else str(seed),
+                       SIGNOFF_RES="typ")
     for key, value in overrides.items():
         if value is None:
             environment.pop(key)
@@ -83,7 +89,7 @@ def figures(stdout: str) -> dict[str, float]:
 
 @pytest.mark.parametrize("hand, sign", [(25000.0, 1), (26000.0, -1)])
 def test_wire_and_hand_calculation(tmp_path, hand, sign):
-    done = bench(tmp_path, ["value", MIN_CELL, str(hand)], wired(tmp_path, MIN_CELL, "P"))
+    done = bench(tmp_path, ["value", MIN_CELL, *hands(hand)], wired(tmp_path, MIN_CELL, "P"))
     assert done.returncode == 0, done.stderr
     values = figures(done.stdout)
     assert values["r_schematic_ohm"] == pytest.approx(resistance(MIN), rel=1e-6)
@@ -129,7 +135,7 @@ def test_open_resistor_fails(tmp_path):
     broken = tmp_path / "open.spice"
     text = (ROOT / "netlists" / f"{MIN_CELL}.spice").read_text()
     broken.write_text(text.replace("XR1 M P B", "XR1 M Pfloat B"))
-    done = bench(tmp_path, ["value", MIN_CELL, "25602.8"], broken)
+    done = bench(tmp_path, ["value", MIN_CELL, *HANDS], broken)
     assert done.returncode == 1 and "r_ohm" not in done.stdout
 
 
@@ -137,27 +143,55 @@ def test_unknown_model_fails(tmp_path):
     broken = tmp_path / "broken.spice"
     text = (ROOT / "netlists" / f"{MIN_CELL}.spice").read_text()
     broken.write_text(text.replace("sky130_fd_pr__res_xhigh_po_0p35", "nokit_res"))
-    done = bench(tmp_path, ["value", MIN_CELL, "25602.8"], broken)
+    done = bench(tmp_path, ["value", MIN_CELL, *HANDS], broken)
     assert done.returncode == 1 and "r_ohm" not in done.stdout
 
 
 def test_missing_environment(tmp_path):
     netlist = ROOT / "netlists" / f"{MIN_CELL}.spice"
-    done = bench(tmp_path, ["value", MIN_CELL, "25602.8"], netlist, SIGNOFF_HEADER=None)
+    done = bench(tmp_path, ["value", MIN_CELL, *HANDS], netlist, SIGNOFF_HEADER=None)
     assert done.returncode == 2 and "SIGNOFF_HEADER" in done.stderr
+    done = bench(tmp_path, ["value", MIN_CELL, *HANDS], netlist, SIGNOFF_RES=None)
+    assert done.returncode == 2 and "SIGNOFF_RES" in done.stderr
+
+
+# the hand value follows the corner's res setting, and the high and low values are not swapped
+@pytest.mark.parametrize("setting, typ, high, low, sign", [
+    ("high", 25602.8, 29000.0, 21768.0, 1), ("high", 25602.8, 30000.0, 21768.0, -1),
+    ("low", 25602.8, 29437.6, 21000.0, 1), ("low", 25602.8, 29437.6, 22500.0, -1),
+])
+def test_hand_value_of_the_corner(tmp_path, setting, typ, high, low, sign):
+    section = {"high": "hh", "low": "ll"}[setting]
+    done = bench(tmp_path, ["value", MIN_CELL, *hands(typ, high, low)],
+                 ROOT / "netlists" / f"{MIN_CELL}.spice", section=section, SIGNOFF_RES=setting)
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    assert values["r_hand_ohm"] == {"high": high, "low": low}[setting]
+    assert sign * values["hand_error_pct"] > 1
+
+
+@pytest.mark.parametrize("setting", ["", "nokit", "HIGH"])
+def test_unknown_res_setting_fails(tmp_path, setting):
+    done = bench(tmp_path, ["value", MIN_CELL, *HANDS], ROOT / "netlists" / f"{MIN_CELL}.spice",
+                 SIGNOFF_RES=setting)
+    assert done.returncode == 2 and done.stdout == ""
 
 
 @pytest.mark.parametrize("arguments", [
     [],
     ["value", MIN_CELL],
-    ["value", MIN_CELL, "0"],
-    ["value", MIN_CELL, "-25602.8"],
-    ["value", MIN_CELL, "nan"],
-    ["value", MIN_CELL, "many"],
+    ["value", MIN_CELL, "25602.8"],
+    ["value", MIN_CELL, "typ=0", *HANDS[1:]],
+    ["value", MIN_CELL, "typ=-25602.8", *HANDS[1:]],
+    ["value", MIN_CELL, "typ=nan", *HANDS[1:]],
+    ["value", MIN_CELL, "typ=many", *HANDS[1:]],
+    ["value", MIN_CELL, HANDS[0], HANDS[0], HANDS[2]],
+    ["value", MIN_CELL, "typ=25602.8", "hi=29437.6", HANDS[2]],
+    ["value", MIN_CELL, *HANDS, "typ=1"],
     ["ratio", ARRAY_CELL, "4"],
-    ["share", MIN_CELL, "25602.8"],
-    ["value", "nokit_cell", "25602.8"],
-    ["value", ARRAY_CELL, "25602.8"],
+    ["share", MIN_CELL, *HANDS],
+    ["value", "nokit_cell", *HANDS],
+    ["value", ARRAY_CELL, *HANDS],
     ["ratio", MIN_CELL],
 ])
 def test_bad_arguments(tmp_path, arguments):

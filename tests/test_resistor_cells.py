@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from javrin import netlist, primitives
+from javrin import netlist
 from javrin.composites import resistor_cells
 from javrin.layout import new_layout
 
@@ -16,7 +16,7 @@ def test_committed_schematics_are_the_generators():
 
 
 def build(tmp_path, monkeypatch, cell: str, ports: str, lines):
-    monkeypatch.setattr(primitives, "NETLISTS", tmp_path)
+    monkeypatch.setattr(netlist, "NETLISTS", tmp_path)
     (tmp_path / f"{cell}.spice").write_text("\n".join([f".subckt {cell} {ports}", *lines,
                                                        ".ends", ""]))
     return resistor_cells.CELLS[cell](new_layout())

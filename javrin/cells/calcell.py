@@ -1,6 +1,5 @@
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 from javrin import netlist, tech
 from javrin.composites.matched import Group
@@ -10,7 +9,6 @@ from javrin.devices import contacts
 from javrin.devices.mos import MosParams, mos
 from javrin.layout import Box, Drawing, new_drawing
 
-NETLISTS = Path("netlists")
 PORTS = ("VCM", "VDD", "VSS", "OUT")
 # trunk order, left to right
 NETS = ("VSS", "VDD", "VCM", "n1", "OUT", "n2")
@@ -85,7 +83,7 @@ def mirror_unit(layout, name: str, parts: dict) -> tuple[Drawing, Device]:
 
 
 def calcell(layout, name: str) -> Drawing:
-    subcircuit = netlist.read(NETLISTS / f"{name}.spice", name)
+    subcircuit = netlist.read_cell(name)
     parts = devices(subcircuit)
     top = new_drawing(layout, name)
 

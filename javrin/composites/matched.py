@@ -7,6 +7,7 @@ import klayout.db as kdb
 from javrin import netlist, spice, tech
 from javrin.devices import contacts
 from javrin.devices.mos import MosParams, SizeError, check, mos_row, row_plan
+from javrin.devices.mos_cells import one_finger_devices
 from javrin.layout import Box, Drawing, new_drawing
 
 # space between stacked rows, and from the rows to the straps that join them
@@ -163,8 +164,6 @@ def read_groups(subcircuit: netlist.Subcircuit, model: str,
     Returns the groups by letter and the number of dummies. A group whose
     fingers differ in W or L is refused: devices that must track share them.
     """
-    from javrin.primitives import one_finger_devices
-
     devices = one_finger_devices(subcircuit, model)
     found = {letter: [] for letter in nets}
     dummies = []

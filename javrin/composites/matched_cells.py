@@ -1,12 +1,9 @@
-from pathlib import Path
-
 from javrin import netlist
 from javrin.composites.matched import read_groups
 from javrin.composites.mirror import mirror
 from javrin.composites.pair import pair
 from javrin.layout import Drawing
 
-NETLISTS = Path("netlists")
 MODEL = "nfet_01v8_lvt"
 
 MIRROR_PATTERN = "BAB"
@@ -23,7 +20,7 @@ def dummies_per_end(name: str, count: int, pattern: str) -> int:
 
 def nmirror_cell(layout, name: str) -> Drawing:
     """An nfet mirror: group A is the diode on IN, group B the output OUT."""
-    subcircuit = netlist.read(NETLISTS / f"{name}.spice", name)
+    subcircuit = netlist.read_cell(name)
     groups, dummies = read_groups(subcircuit, MODEL, {"A": ("IN", "IN", "S", "B"),
                                                       "B": ("OUT", "IN", "S", "B")})
     drawing = mirror(layout, name, groups, MIRROR_PATTERN,
@@ -35,7 +32,7 @@ def nmirror_cell(layout, name: str) -> Drawing:
 
 
 def ncc_pair_cell(layout, name: str) -> Drawing:
-    subcircuit = netlist.read(NETLISTS / f"{name}.spice", name)
+    subcircuit = netlist.read_cell(name)
     groups, dummies = read_groups(subcircuit, MODEL, {"A": ("DA", "GA", "S", "B"),
                                                       "B": ("DB", "GB", "S", "B")})
     drawing = pair(layout, name, groups, PAIR_PATTERN,

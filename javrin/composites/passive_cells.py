@@ -4,10 +4,7 @@ from javrin.devices import capacitor
 
 
 def mim_cell(layout, name: str):
-    # primitives imports this module for its cell list
-    from javrin.primitives import NETLISTS
-
-    return capacitor.from_netlist(layout, netlist.read(NETLISTS / f"{name}.spice", name))
+    return capacitor.from_netlist(layout, netlist.read_cell(name))
 
 
 # primitive test cells of res_xhigh_po, the resistor array and the MIM capacitor, by cell name

@@ -21,10 +21,7 @@ DUMMY_NET = "VSS"
 
 
 def read(name: str) -> netlist.Subcircuit:
-    # primitives imports this module for its cell list
-    from javrin.primitives import NETLISTS
-
-    return netlist.read(NETLISTS / f"{name}.spice", name)
+    return netlist.read_cell(name)
 
 
 def resistors_of(subcircuit: netlist.Subcircuit) -> list[netlist.Instance]:

@@ -1,6 +1,7 @@
 from javrin import netlist
 from javrin.composites.rings import MET1_WIDTH, nwell_ring, ptap_ring
 from javrin.devices.mos import mos, on_grid
+from javrin.devices.mos_cells import device_params
 from javrin.layout import Box, Drawing, new_drawing
 
 
@@ -9,10 +10,7 @@ def ringed_mos(layout, name: str, model: str, ring) -> Drawing:
 
     The device's own body tie stays, and a met1 strap joins it to the ring.
     """
-    # primitives imports this module for its cell list
-    from javrin.primitives import NETLISTS, device_params
-
-    subcircuit = netlist.read(NETLISTS / f"{name}.spice", name)
+    subcircuit = netlist.read_cell(name)
     device = mos(layout, f"{name}_device", device_params(subcircuit, model))
     guard = ring(layout, f"{name}_ring", device.bbox(), "B")
     top = new_drawing(layout, name)

@@ -1,7 +1,7 @@
-def native_cell(layout, name: str):
-    # primitives imports this module for its cell list
-    from javrin.primitives import mos_cell
+from javrin.devices.mos_cells import mos_cell
 
+
+def native_cell(layout, name: str):
     return mos_cell(layout, name, "nfet_03v3_nvt")
 
 

@@ -16,7 +16,9 @@ of Calibrated On-Chip Temperature Sensor With Process Compensation for HV Chips*
 | `make test` | builds everything from source, checks the guard rings (`make ringcheck`) and the drawn resistor bodies (`make reslength`), runs pytest and both sign-off runs whole, prints `signoff/pending` and the minutes of each stage, and ends with `N passed, N open, N failed`, where a sign-off run ending `SIGNOFF OPEN` counts as open |
 
 `make` creates a virtual environment in `build/venv` from `python3` (with its site
-packages, for `klayout` and `numpy`) and installs javrin there with pytest.
+packages, for `klayout` and `numpy`) and installs javrin there with pytest. The
+benches and checks that the sign-off configurations name run under
+`build/venv/bin/python`, so `signoff` works from the project's root with any PATH.
 `.ci/run` checks the tools, installs the Debian packages it needs and runs
 `make test`; it passes with an empty HOME.
 
@@ -49,7 +51,9 @@ The kit is found through `$PDK_ROOT` (`sky130A`).
 | `javrin/devices/resistor.py`, `javrin/composites/resistor_array.py`, `javrin/reslength.py` | res_xhigh_po segments of the kit's five widths and their series chains, the interdigitated array with end dummies, and the check of every drawn body's L and W against the netlist; `benches/resistance.py` measures a cell's resistance or the array's ratio (`doc/resistors.rst`) |
 | `javrin/composites/rings.py`, `javrin/ringcheck.py` | p-tap and n-well guard rings, and the check that every ring in a layout is closed (`doc/rings.rst`) |
 | `javrin/netlist.py`, `javrin/schematics.py` | reading sizes from netlists, and netlisting schematics |
-| `javrin/primitives.py` | the primitive test cells, each built from its netlist |
+| `javrin/devices/mos_cells.py` | the MOS test cells and the reading of a one-device netlist into fingers and dummies |
+| `javrin/primitives.py` | the registry of primitive test cells (`python -m javrin.primitives build/gds`); it imports the cell lists, and no library file imports it |
+| `javrin/gdsdiff.py` | the XOR of two folders of layouts, cell by cell, to show that a change of code left every drawn shape and label in place |
 | `javrin/spice.py` | the project's own ngspice runs |
 | `javrin/coefficients.py` | the coefficient study: alpha of the lvt devices and v, v' of res_xhigh_po (`doc/coefficients.rst`) |
 | `javrin/sizing.py` | the sizing study of the calibrated cells, the canceler's signed gains and the cells' schematics (`doc/sizing.rst`) |
@@ -70,14 +74,16 @@ layout scripts join the parallel one-finger instances of a device into its finge
 
 ## Status
 
-The primitive test cells are signed off in `signoff/primitives.toml`: nfet_01v8_lvt
+The primitive test cells are checked in `signoff/primitives.toml` at the sensor's five
+corners (tt, ss with resistors and capacitors high, ff with both low, sf and fs). The run
+ends `SIGNOFF OPEN` on one row, `cap_mim_error`, which stands on `signoff/pending` as a
+`tool:` row (`doc/capacitor.rst`). The cells are nfet_01v8_lvt
 and pfet_01v8_lvt with several fingers and dummies, each at its smallest legal size
 and at the largest finger the generator draws (W 10 um, L 20 um), and an nfet whose
 four terminals rise from li1 to met4 through via stacks. They are extracted with wire
 resistance, and their rows hold the drain and source wiring resistance within 3 % of a
 hand calculation, and the extracted drain current within 1 % of the schematic with those
-resistances in series, in triode and in saturation, at tt, ss, ff, sf and fs
-(`doc/wiring.rst`). A 1:2 nfet mirror and an ABBA over BAAB nfet pair hold the mirror's
+resistances in series, in triode and in saturation (`doc/wiring.rst`). A 1:2 nfet mirror and an ABBA over BAAB nfet pair hold the mirror's
 extracted ratio within 1 % of the schematic at every corner, and the ratio's and the
 offset's mean and sigma over 40 mismatch samples, on both views, to a hand calculation
 from the kit's mismatch constant (`doc/matched.rst`).
@@ -96,3 +102,13 @@ unmet and stand on `signoff/pending`. The studies run outside CI:
 The rest of the sensor is not built yet.
 `signoff/pending` lists every row, cell, primitive and fault not built or not met,
 and `signoff run signoff/tsens.toml` ends `SIGNOFF OPEN` until the list is empty.
+
+To sign off one configuration on a clean clone, type from the project's root:
+
+    make
+    signoff run signoff/primitives.toml
+    signoff run signoff/tsens.toml
+
+The first `make` builds the venv, the netlists and the layouts (and runs both
+configurations once). Each run takes a few minutes, and `-j N` shares it over N cores.
+Only a last line of `SIGNOFF PASS` is signed off.
