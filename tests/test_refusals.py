@@ -1,7 +1,7 @@
 import pytest
 
-from javrin import netlist, primitives, tech
-from javrin.devices import contacts
+from javrin import netlist, tech
+from javrin.devices import contacts, mos_cells
 from javrin.devices.mos import NF_MAX, MosParams, SizeError, check
 from javrin.layout import Box, new_drawing, new_layout
 from javrin.netlist import NetlistError
@@ -18,7 +18,7 @@ def device(name: str, nets: str = "D G S B", extra: str = "nf=1 m=1") -> str:
 
 
 def params(text: str):
-    return primitives.device_params(netlist.parse(text)["cell"], "nfet_01v8_lvt")
+    return mos_cells.device_params(netlist.parse(text)["cell"], "nfet_01v8_lvt")
 
 
 # mos() ties every dummy to the body tie
