@@ -620,3 +620,93 @@ Found by measuring the landed work
      - The wiring rows and every extracted view see typical wiring at ss and ff.
      - Not covered. A tool limit, named in ``doc/wiring.rst``. The sensor's wiring is
        small against its res_xhigh_po, which the models do move.
+
+Third review round
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - #
+     - Failing case
+     - Covered by
+   * - W1
+     - After the cells, the rule leaves about 1.6 mV at VOUT. The string's middle piece
+       moves VCM and VbREF apart, so sharing one string cancels only its outer pieces.
+     - The chain study's string runs (``doc/chain.rst``, offset table): one shared string
+       of 2453 um2 gives 1.50 mV at VOUT over 40 samples, separate strings of 3797 um2
+       give 3.33 mV, and the middle piece's line (1.46 mV) is the string's largest. The
+       rule stays unmet by 0.64 codes, listed as ``unbuilt:case:reach_with_mismatch``.
+   * - W2
+     - A pfet diode load cannot hold the input pair's drain high enough for the buffers
+       at ss and -40 C.
+     - Not built yet: the folded op-amp and its common-mode rows (``unbuilt:cell:tsens_opamp``).
+       ``design/chain.toml`` sets buffer B's input range to 0.756 to 0.985 V, above the
+       plan's 0.97 V.
+   * - W3
+     - At L 0.9 um the native gate needs 1.05 to 1.18 V, above the op-amp's range.
+     - Not built yet (``unbuilt:cell:tsens_refdriver``). The chain puts VbREF at 0.944 to
+       0.969 V, above the plan's 0.91 V, which the driver's native-gate row must hold.
+   * - W4
+     - The error-after-trim lines summed to 3.52 C against 3 C.
+     - The chain study's error after trim with the readout fitted at tt: 1.92 C at ss and
+       1.64 C at ff, inside the plan's 2.5 C line (``doc/chain.rst``). The trim bench is
+       not built yet.
+   * - W5
+     - A capacitor at the native gate lowers the op-amp's output pole by about 26 degrees.
+     - Not built yet (``unbuilt:cell:tsens_refdriver``).
+
+Found in the chain study
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Found
+     - Consequence
+     - Covered by
+   * - Over 1102248 options inside 30000 um2 none closes the trim-range rule on the whole
+       chain. The best of three simulated attempts misses it by 0.64 codes at ss.
+     - Sigma at VOUT must fall from 6.12 to 5.71 mV; cell B's line (3.79 mV) is the one to
+       shrink, with MN3 of B folded into two rows at twice its gate area.
+     - ``design/chain.toml`` (rule, attempts), ``unbuilt:case:reach_with_mismatch``.
+   * - The chain's sigma over 40 samples exceeds the hand sum of the offset table by 6 to
+       12 % for the chosen design and by 31 % for the present cells.
+     - The search's hand margins read about one code high. The 31 % is more than the
+       standard error of 40 samples and is not traced.
+     - Listed here as a miss of the hand model; ``doc/chain.rst`` (offset table).
+   * - The non-inverting summer's supply shift at tt is -0.95 and +3.73 C at 1.14 and
+       1.26 V, against -15.7 and +18.7 C for the inverting one, with equal residuals.
+     - The non-inverting summer is kept. The stretch row supply_shift (1 C) is still not
+       met by it.
+     - ``doc/chain.rst`` (topology); ``unbuilt:case:supply_reference``.
+   * - At 4.05 mV/C the trimmed VOUT at sf and fs stays within 0.215 to 0.972 V.
+     - The sizing study's sf/fs window case is settled; their 21.7 and -18.2 C residuals
+       stay, and no specification row trims them.
+     - ``doc/chain.rst`` (windows); ``unbuilt:case:sf_fs_residual`` is closed.
+   * - With gains of one sign in the non-inverting summer, VbREF's error reaches VOUT at
+       2.39 and the canceler's offset at 3.39, not near 6.
+     - The level-constant case is settled by the topology.
+     - ``unbuilt:case:level_constant`` is closed; the string's own line is measured
+       (1.50 mV), which also settles ``unbuilt:case:string_ratio``.
+   * - The design LSB of 0.48 C gives steps of 0.473 to 0.477 C at the five corners. A
+       unit of 4.9 um2 has 2.1 % of body sigma, so a 3-sigma step reaches 0.507 C.
+     - ``unbuilt:case:lsb_margin`` is settled at the corners the trim_step row judges;
+       mismatch of a step is not judged by any row.
+     - Not covered: named here. The trim reference's step rows (issue of the trim string)
+       must report the step's spread.
+   * - The cells alone no longer take the trim range: the chain's weights put 6.58 codes
+       of residual on each side at ss and ff.
+     - ``unbuilt:case:reach_cells`` is closed; the chain carries the rule.
+     - ``design/chain.toml`` (rule).
+   * - The cells with the resized mirrors draw 3859 and 4567 um2 with their rings, inside
+       the plan's new 4700 um2 each.
+     - ``unbuilt:case:cell_area`` is closed.
+     - ``signoff/tsens.toml`` figures ``tsens_calcell_a.area_um2`` and
+       ``tsens_calcell_b.area_um2``.
+   * - The corner curvature case (1.76 and 1.64 C after trim against a 0.7 C line) is
+       replaced by the plan's single 2.5 C line for the error after trim.
+     - ``unbuilt:case:corner_curvature`` is closed on the chain's 1.92 and 1.64 C.
+     - ``doc/chain.rst`` (error after trim).

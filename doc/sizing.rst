@@ -58,6 +58,39 @@ committed; the choice did not change), unless a section names another run.
 Chosen sizes
 ------------
 
+The chain study (``doc/chain.rst``) later scaled the mirror MP3, MP4 of each cell in gate
+area with W / L kept, by 1.5 in cell A and 2 in cell B, through
+``python -m javrin.sizing resize --mirror tsens_calcell_a=1.5 --mirror tsens_calcell_b=2``
+(2026-12-24 10:04 UTC, at a2ccda7 with the command not yet committed), which evaluates the
+new cells and writes ``design/sizing.toml`` again. The tables below give the sizes of the
+sizing study's choice; the resized cells follow them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt, resized
+     - tsens_calcell_a
+     - tsens_calcell_b
+   * - MP3 and MP4, W / L x fingers (um)
+     - 4.9 / 9.8 x 4
+     - 7.07 / 11.315 x 4
+   * - slope of OUT
+     - -1.426 mV/C
+     - -1.127 mV/C
+   * - sigma of OUT at 27 C, 40 samples (seeds 1 to 40)
+     - 1.25 mV (hand 1.61 mV)
+     - 1.32 mV (hand 1.67 mV)
+   * - gate area, devices as drawn
+     - 1044 um2, 2125 um2
+     - 1300 um2, 2728 um2
+
+The slopes moved by less than 0.1 % and the process shifts at 27 C by less than 0.1 mV,
+yet the sizing study's least-squares weights in the canceler table of
+``design/sizing.toml`` moved from -1.52 and -2.07 to -1.73 and -1.80, because that fit of
+four corners is poorly conditioned. The chain chooses its own weights by the trim-range
+rule, and those of ``design/chain.toml`` are the design's. The fault
+ptat_narrow_mp4 now tries 4, 32 and 128 fingers for MP4 of B.
+
 Every finger is one instance in the schematic. The mirror ratio is 1 in both cells.
 
 .. list-table::

@@ -435,8 +435,26 @@ def supply_shift(cells, gains, slope: float) -> dict:
     return shift
 
 
-# MP4 finger counts of copy B tried for the fault ptat_narrow_mp4
-FAULT_FINGERS = (2, 16, 64)
+# MP4 of copy B at these multiples of its fingers, for the fault ptat_narrow_mp4
+FAULT_MULTIPLES = (1, 8, 32)
+
+
+def scale_area(device: Device, factor: float) -> Device:
+    """The device at factor times its gate area with W / L kept, on the 5 nm grid."""
+    if factor == 1.0:
+        return device
+    root = math.sqrt(factor)
+    width, fingers = device.w * root, device.fingers
+    # a finger wider than the generator draws becomes two of half the width
+    while width > 10.0:
+        width, fingers = width / 2, fingers * 2
+    return Device(round(round(width / 0.005) * 0.005, 4),
+                  round(round(device.l * root / 0.005) * 0.005, 4), fingers)
+
+
+def resized(cell: Cell, mn3: float = 1.0, mirror: float = 1.0) -> Cell:
+    return Cell(scale_area(cell.mn3, mn3), scale_area(cell.mp3, mirror),
+                scale_area(cell.mp4, mirror), cell.mn5, cell.mn4)
 
 
 def with_mp4(cell: Cell, fingers: int) -> Cell:
@@ -453,15 +471,23 @@ def toml_value(value) -> str:
     if isinstance(value, str):
         return json.dumps(value)
     if isinstance(value, dict):
-        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+        return "{" + ", ".join(f"{toml_key(key)} = {toml_value(item)}"
+                               for key, item in value.items()) + "}"
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
     raise SizingError(f"cannot write {value!r} to TOML")
+
+
+def toml_key(key) -> str:
+    key = str(key)
+    return key if key.replace("_", "").replace("-", "").isalnum() else json.dumps(key)
 
 
 def toml_text(tables: dict, comment: str) -> str:
     lines = [f"# {line}" for line in comment.splitlines()]
     for table, entries in tables.items():
         lines += ["", f"[{table}]"]
-        lines += [f"{key} = {toml_value(value)}" for key, value in entries.items()]
+        lines += [f"{toml_key(key)} = {toml_value(value)}" for key, value in entries.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -471,20 +497,52 @@ CELL_NAMES = ("tsens_calcell_a", "tsens_calcell_b")
 def choose(search_path: Path, output: Path, samples: int = 40) -> dict:
     results = load_search(search_path)
     (cell_a, figures_a), (cell_b, figures_b), weights, sigma = best_pair(results)
-    cells = (cell_a, cell_b)
-    figures = (figures_a, figures_b)
+    run = {"command": f"python -m javrin.sizing choose {search_path}",
+           "candidates": len(results), "usable": sum(usable(item) for _, item in results)}
+    return write_design((cell_a, cell_b), (figures_a, figures_b), weights, sigma, run, output,
+                        samples)
+
+
+def resize(design_path: Path, output: Path, factors: dict, samples: int = 40) -> dict:
+    """The design's cells with MN3 or the mirror scaled in gate area, evaluated and written again.
+
+    factors maps a cell name to (mn3, mirror). The canceler table keeps the
+    sizing study's least-squares weights for the new cells.
+    """
+    design = read_design(design_path)
+    cells, figures = [], []
+    for name in CELL_NAMES:
+        mn3, mirror = factors.get(name, (1.0, 1.0))
+        cell = resized(design_cell(design, name), mn3, mirror)
+        cell, item = _evaluate(cell)
+        if "error" in item:
+            raise SizingError(f"{name}: {item['error']}")
+        item["sigma_hand_mv"] = sigma_hand(cell, item["sensitivity"])
+        item["drawn_area_um2"] = drawn_area(cell)
+        cells.append(cell)
+        figures.append(item)
+    score, weights, sigma = pair_score(*figures)
+    scales = " ".join(f"--mn3 {name}={mn3:g} --mirror {name}={mirror:g}"
+                      for name, (mn3, mirror) in factors.items())
+    run = {"command": f"python -m javrin.sizing resize {scales}".strip(),
+           "resized_from": str(design.get("run", {}).get("command", "unknown"))}
+    return write_design(tuple(cells), tuple(figures), weights, sigma, run, output, samples)
+
+
+def write_design(cells, figures, weights, sigma, run: dict, output: Path, samples: int) -> dict:
+    cell_a, cell_b = cells
+    figures_a, figures_b = figures
     spread = {name: mismatch(cell, samples) for name, cell in zip(CELL_NAMES, cells)}
     window = output_window(cells, weights.gains)
     supply = supply_shift(cells, weights.gains, weights.slope_mv_per_c)
-    faults = {fingers: sweep(with_mp4(cell_b, fingers), "tt").slope for fingers in FAULT_FINGERS}
+    faults = {cell_b.mp4.fingers * multiple: sweep(with_mp4(cell_b, cell_b.mp4.fingers * multiple),
+                                                   "tt").slope for multiple in FAULT_MULTIPLES}
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True).stdout.strip() or "unknown"
     date = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
-    tables = {"run": {"command": f"python -m javrin.sizing choose {search_path}",
-                      "date": date, "commit": commit,
-                      "candidates": len(results),
-                      "usable": sum(usable(item) for _, item in results)}}
+    tables = {"run": {"command": run["command"], "date": date, "commit": commit,
+                      **{key: value for key, value in run.items() if key != "command"}}}
     for name, cell, item in zip(CELL_NAMES, cells, figures):
         typical = item["corners"]["tt"]
         tables[name] = {
@@ -535,7 +593,7 @@ def choose(search_path: Path, output: Path, samples: int = 40) -> dict:
             "slope_b_mv_per_c": slope,
             "vout_slope_mv_per_c": weights.gains[0] * slope_a + weights.gains[1] * slope,
         }
-    comment = (f"generated by python -m javrin.sizing choose {search_path} on {date} at {commit}; "
+    comment = (f"generated by {run['command']} on {date} at {commit}; "
                "do not edit\nsizes of the calibrated cells, their figures and the canceler's "
                "signed gains (doc/sizing.rst)")
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -587,6 +645,11 @@ def main(argv=None) -> int:
     choosing = commands.add_parser("choose", help="pick the pair and write design/sizing.toml")
     choosing.add_argument("search", nargs="?", default="build/sizing/search.json")
     choosing.add_argument("--output", default="design/sizing.toml")
+    resizing = commands.add_parser("resize", help="scale MN3 or the mirror of the design's cells")
+    resizing.add_argument("--design", default="design/sizing.toml")
+    resizing.add_argument("--output", default="design/sizing.toml")
+    resizing.add_argument("--mn3", action="append", default=[], metavar="CELL=FACTOR")
+    resizing.add_argument("--mirror", action="append", default=[], metavar="CELL=FACTOR")
     drawing = commands.add_parser("schematics", help="write the cells' xschem files")
     drawing.add_argument("--design", default="design/sizing.toml")
     drawing.add_argument("--folder", default="xschem")
@@ -600,6 +663,25 @@ def main(argv=None) -> int:
                                        indent=1))
             print(f"{len(results)} candidates, {sum(usable(f) for _, f in results)} usable; "
                   f"wrote {path}")
+        elif args.command == "resize":
+            factors = {}
+            for index, entries in enumerate((args.mn3, args.mirror)):
+                for entry in entries:
+                    name, equals, value = entry.partition("=")
+                    if name not in CELL_NAMES or not equals:
+                        raise SizingError(f"{entry!r}: give CELL=FACTOR for one of "
+                                          f"{', '.join(CELL_NAMES)}")
+                    try:
+                        factor = float(value)
+                    except ValueError:
+                        raise SizingError(f"{entry}: {value!r} is not a number") from None
+                    if not 1.0 <= factor <= 2.0:
+                        raise SizingError(f"{entry}: a factor from 1 to 2")
+                    pair = list(factors.get(name, (1.0, 1.0)))
+                    pair[index] = factor
+                    factors[name] = tuple(pair)
+            tables = resize(Path(args.design), Path(args.output), factors)
+            print(toml_text(tables, f"written to {args.output}"))
         elif args.command == "choose":
             tables = choose(Path(args.search), Path(args.output))
             print(toml_text(tables, f"written to {args.output}"))

@@ -115,6 +115,44 @@ def by_setting(words, setting: str) -> float:
     return values[setting]
 
 
+PARAMETER_FILES = {"typ": "nom", "high": "high", "low": "low"}
+MODEL_FILES = ("models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors",
+               "models_capacitors")
+
+
+def corner_lines(process: str, res: str = "typ", cap: str = "typ",
+                 mismatch: bool = False) -> list[str]:
+    """The kit's models for a process corner with its own res and cap settings.
+
+    The library's sections tie ss and ff to typical passives, so these lines
+    are put together as signoff's header does: the continuous parameter files
+    of each setting, then the models and the legacy corner files.
+    """
+    if process not in CORNERS:
+        raise SpiceError(f"unknown process corner {process!r}; known: {', '.join(CORNERS)}")
+    for name, setting in (("res", res), ("cap", cap)):
+        if setting not in SETTINGS:
+            raise SpiceError(f"unknown {name} setting {setting!r}; known: {', '.join(SETTINGS)}")
+    if res == "typ" and cap != "typ" or cap == "typ" and res != "typ":
+        raise SpiceError("the kit has res and cap both typical or both set")
+    folder = library().parent
+    rescap = "res_typical__cap_typical" if res == "typ" else f"res_{res}__cap_{cap}"
+    lines = [f".param MC_MM_SWITCH={int(mismatch)}", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    files = [f"continuous/parameters_fet_{process}.spice",
+             f"continuous/parameters_res_{PARAMETER_FILES[res]}.spice",
+             f"continuous/parameters_cap_{PARAMETER_FILES[cap]}.spice",
+             *[f"continuous/{name}.spice" for name in MODEL_FILES],
+             f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+             f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    for name in files:
+        path = folder / name
+        if not path.is_file():
+            raise SpiceError(f"no model file {path}")
+        lines.append(f".include {path}")
+    return lines
+
+
 def new_folder() -> Path:
     BUILD.mkdir(parents=True, exist_ok=True)
     return Path(tempfile.mkdtemp(prefix="run-", dir=BUILD))

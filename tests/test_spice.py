@@ -1,5 +1,7 @@
 import math
+import os
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -196,3 +198,40 @@ def test_missing_section_is_an_error(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "library", lambda: short)
     with pytest.raises(spice.SpiceError, match="no complete section tt"):
         spice.section_lines("tt")
+
+
+# a header that signoff 1.6c wrote for the primitives' ss corner (res and cap high)
+SIGNOFF_SS_HIGH = Path(__file__).resolve().parent / "fixtures" / "signoff_header_ss_high.spice"
+
+
+def test_corner_lines_match_signoffs_header_with_passives_set():
+    expected = [line.replace("/opt/pdk", os.environ["PDK_ROOT"]) for line in
+                SIGNOFF_SS_HIGH.read_text().splitlines()
+                if line.startswith((".include", ".param MC", ".param corner", ".param process",
+                                    ".param mismatch"))]
+    assert spice.corner_lines("ss", "high", "high") == expected
+
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff", "sf", "fs"])
+def test_corner_lines_with_typical_passives_are_the_librarys_section(process):
+    assert sorted(spice.corner_lines(process)) == sorted(spice.section_lines(process))
+    assert sorted(spice.corner_lines(process, mismatch=True)) == \
+        sorted(spice.section_lines(f"{process}_mm"))
+
+
+@pytest.mark.parametrize("arguments", [("nokit",), ("ss", "hot"), ("ss", "high", "typ"),
+                                       ("ff", "typ", "low"), ("tt", "HIGH", "HIGH")])
+def test_corner_lines_refuse_unknown_settings(arguments):
+    with pytest.raises(spice.SpiceError):
+        spice.corner_lines(*arguments)
+
+
+def test_res_high_raises_the_resistor(tmp_path):
+    body = "\n".join(["V1 p 0 1e-3", "XR1 p 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=3.5",
+                      ".control", "op", "let r = 1e-3 / (-i(V1))", "print r", ".endc"])
+    values = {}
+    for setting in ("typ", "high", "low"):
+        lines = spice.corner_lines("tt", setting, setting) + [".temp 27", body, ".end"]
+        values[setting] = spice.simulate("* r\n" + "\n".join(lines) + "\n", tmp_path / setting).values["r"]
+    assert values["high"] / values["typ"] == pytest.approx(1.15, abs=0.005)
+    assert values["low"] / values["typ"] == pytest.approx(0.85, abs=0.005)

@@ -57,9 +57,10 @@ The kit is found through `$PDK_ROOT` (`sky130A`).
 | `javrin/spice.py` | the project's own ngspice runs |
 | `javrin/coefficients.py` | the coefficient study: alpha of the lvt devices and v, v' of res_xhigh_po (`doc/coefficients.rst`) |
 | `javrin/sizing.py` | the sizing study of the calibrated cells, the canceler's signed gains and the cells' schematics (`doc/sizing.rst`) |
+| `javrin/chain.py`, `javrin/reach.py` | the chain study of the canceler, the string, the weights and the op-amps' targets (`doc/chain.rst`), and the trim-range rule it and the top level use |
 | `javrin/xschem.py` | writes xschem schematics and symbols for generated cells |
 | `javrin/cells/` | the sensor's cells, placement and wiring only (`calcell.py`; `python -m javrin.cells.build`) |
-| `design/` | `sizing.toml`, written by `python -m javrin.sizing choose`, naming its run |
+| `design/` | `sizing.toml`, written by `python -m javrin.sizing choose` or `resize`, and `chain.toml`, written by `python -m javrin.chain write`, each naming its run |
 | `xschem/`, `netlists/` | schematics, and their netlists as xschem writes them (generated, committed) |
 | `benches/` | benches that `signoff` runs: `wiring.py` for the primitives, `mirror.py` and `pair_offset.py` for the matched cells, `calcell.py` for the calibrated cells |
 | `signoff/` | the sign-off configurations, the locked limits' copy and the pending list |
@@ -91,13 +92,19 @@ from the kit's mismatch constant (`doc/matched.rst`).
 The calibrated cells `tsens_calcell_a` and `tsens_calcell_b` are sized (`doc/sizing.rst`)
 and laid out with their mirror and guard rings (`doc/calcell.rst`). `signoff/tsens.toml`
 checks them with DRC, LVS, extraction, their own rows on the extracted view and the fault
-broken_guard_ring; their slope, window and V_SD rows are met, and their mismatch rows are
-unmet and stand on `signoff/pending`. The studies run outside CI:
+broken_guard_ring; their slope, window and V_SD rows and cell A's mismatch row are met, and cell B's
+mismatch row is unmet and stands on `signoff/pending`. The studies run outside CI:
 
     build/venv/bin/python -m javrin.coefficients --design design/sizing.toml
     build/venv/bin/python -m javrin.sizing search --output build/sizing/search.json
     build/venv/bin/python -m javrin.sizing choose build/sizing/search.json
+    build/venv/bin/python -m javrin.sizing resize --mirror tsens_calcell_a=1.5 --mirror tsens_calcell_b=2
     build/venv/bin/python -m javrin.sizing schematics && make update-netlists
+    build/venv/bin/python -m javrin.chain run && build/venv/bin/python -m javrin.chain write
+
+The chain study (`doc/chain.rst`) chose the non-inverting summer, the weights, the string
+and the op-amps' targets, and resized the cells' mirrors. Its best design misses the
+trim-range rule by 0.64 codes at ss, which stands on `signoff/pending`.
 
 The rest of the sensor is not built yet.
 `signoff/pending` lists every row, cell, primitive and fault not built or not met,
