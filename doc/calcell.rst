@@ -43,7 +43,7 @@ Magic), LVS (Magic and netgen; the layout's dummies are dropped as shorted devic
 extraction, and runs the cells' rows on the extracted netlists. ``make ringcheck`` runs
 ``python -m javrin.ringcheck`` on both, which must print both rings of each cell closed.
 The chain study resized the mirrors (``doc/sizing.rst``, resized by the chain study). In
-the run of ``signoff run -j 8 signoff/tsens.toml`` on 2026-12-24 at 10:28 UTC, on commit
+the run of ``signoff run -j 8 signoff/tsens.toml`` that ended on 2026-12-24 at 10:26 UTC, on commit
 a2ccda7 with the resized cells not yet committed:
 
 .. list-table::

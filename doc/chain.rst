@@ -10,9 +10,10 @@ string, and sets each op-amp's targets. ``python -m javrin.chain write`` puts th
 
 Every figure below comes from the run ``python -m javrin.chain run`` of 2026-12-24, ended
 10:22 UTC, at commit a2ccda7 with the study not yet committed (``build/chain/study.json``).
-Its three attempts were simulated by the first invocation of the same command, 09:46 to
-10:14 UTC, and read back from ``build/chain`` by the last one, which added the inverting
-summer and the string runs. Nothing that the attempts use changed between the two.
+The cells' characterisation and the three attempts were made by an earlier invocation of
+the same command, 09:45 to 10:13 UTC, which stopped at the string runs. The last one read
+them back from ``build/chain`` and added the inverting summer and the string runs. Between
+the two only the inverting summer's string sizing changed, which the attempts do not use.
 
 Model of the chain
 ------------------

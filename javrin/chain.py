@@ -5,7 +5,7 @@ import math
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import asdict, dataclass, field, replace
+from dataclasses import asdict, dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -13,7 +13,7 @@ import numpy as np
 
 from javrin import reach, sizing
 from javrin.devices.resistor import MISMATCH, Segment, resistance
-from javrin.sizing import Cell, Device
+from javrin.sizing import Cell
 from javrin.spice import SpiceError, corner_lines, simulate
 
 VDD = 1.2
@@ -31,8 +31,9 @@ OUT_LOW, OUT_HIGH = 0.15, 1.05
 OPAMP_GAIN = 1e4
 OPAMPS = ("buffer_a", "buffer_b", "canceler", "driver")
 
-# VOUT window, centred at 42.5 C
+# VOUT window, its middle at tt at 42.5 C
 VOUT_LOW, VOUT_HIGH = 0.20, 1.00
+VOUT_CENTRE = (VOUT_LOW + VOUT_HIGH) / 2
 VOUT_CENTRE_TEMP = 42.5
 
 # kit mismatch constants in mV um, and how far the folded op-amp's pfet current
@@ -51,7 +52,6 @@ WIRING_FACTOR = 1.15
 AREA_LIMIT = 30000.0
 
 UNIT_WIDTH = 5.73
-PIECE_WIDTH = 2.85
 CANCELER_WIDTH = 1.41
 GRID_UM = 0.005
 
@@ -213,7 +213,6 @@ class Chain:
     canceler_unit: Segment
     string: String
     opamp_area: dict               # um2 a matched device, by op-amp
-    gain: float = OPAMP_GAIN
 
     @property
     def sigmas(self) -> dict:
@@ -456,13 +455,6 @@ class Targets:
     c0: float = 15.5
 
 
-def cell_levels(cell: Cell, folder: Path) -> dict:
-    """OUT at tt over the grid and 27 C, and the slope, for the chain's levels."""
-    run = sizing.sweep(cell, "tt", temps=tuple(sorted(set(GRID) | {27, 42.5})), folder=folder)
-    return {"out_27": float(run.out[run.at(27)]), "out_centre": float(run.out[run.at(42.5)]),
-            "slope_mv_per_c": run.slope}
-
-
 def closest_ratio(value: float, denominators) -> tuple[int, int]:
     """Whole numbers (n, d) with n / d nearest value, d from denominators."""
     best = min(((round(value * d), d) for d in denominators if round(value * d) >= 1),
@@ -481,7 +473,7 @@ def build_chain(cells: tuple[Cell, Cell], levels: tuple[dict, dict], targets: Ta
         k = rf / rg
         wa = rb / total
         centre = (1 + k) * (wa * levels[0]["out_centre"] + (1 - wa) * levels[1]["out_centre"])
-        vbref = (centre - 0.6) / k
+        vbref = (centre - VOUT_CENTRE) / k
         per_code = targets.lsb_c * targets.slope_mv_per_c * 1e-3 / k
     else:
         gain_a = wa * targets.slope_mv_per_c / slope_a
@@ -490,7 +482,8 @@ def build_chain(cells: tuple[Cell, Cell], levels: tuple[dict, dict], targets: Ta
         counts = {"ra": max(1, round(rf / gain_a)), "rb": max(1, round(rf / gain_b)), "rf": rf}
         gain_a, gain_b = rf / counts["ra"], rf / counts["rb"]
         noise = 1 + gain_a + gain_b
-        vbref = (0.6 + gain_a * levels[0]["out_centre"] + gain_b * levels[1]["out_centre"]) / noise
+        vbref = (VOUT_CENTRE + gain_a * levels[0]["out_centre"]
+                 + gain_b * levels[1]["out_centre"]) / noise
         per_code = targets.lsb_c * targets.slope_mv_per_c * 1e-3 / noise
     unit_area = targets.canceler_area / sum(counts.values())
     unit = Segment(CANCELER_WIDTH, snap(max(0.66, unit_area / CANCELER_WIDTH)))
@@ -522,17 +515,15 @@ def corner_figures(chain: Chain, corner: str, folder: Path, readout: Readout | N
     At tt with no readout yet, the readout is fitted from this run at c0.
     """
     first = run_chain(chain, corner, folder / "codes", vdd=vdd)
-    if readout is None:
-        probe_readout = None
-        codes = c0_codes(c0)
-    else:
-        probe_readout = readout
+    fitted_here = readout is None
+    codes = c0_codes(c0)
+    if not fitted_here:
         code = trim_code(readout, float(first.vout_27()[16]), lsb_c * readout.slope)
-        codes = sorted(set(c0_codes(c0)) | {code})
+        codes = sorted(set(codes) | {code})
     run = run_chain(chain, corner, folder / "temps", vdd=vdd, temp_codes=codes)
     if not np.allclose(run.vout_27(), first.vout_27(), rtol=0, atol=1e-9):
         raise ChainError(f"{folder}: the second pass is another circuit")
-    if probe_readout is None:
+    if fitted_here:
         readout = fit_readout(run, c0)
         code = trim_code(readout, float(run.vout_27()[16]), lsb_c * readout.slope)
         if code not in run.temps:
@@ -544,10 +535,6 @@ def corner_figures(chain: Chain, corner: str, folder: Path, readout: Readout | N
 # cell variants: MN3 and the mirror MP3, MP4 at up to twice their gate area, W / L kept
 
 SCALES = (1.0, 1.5, 2.0)
-
-
-def variant(cell: Cell, mn3: float, mirror: float) -> Cell:
-    return sizing.resized(cell, mn3, mirror)
 
 
 def drawn_area(cell: Cell, name: str, folder: Path) -> float:
@@ -569,7 +556,7 @@ def drawn_area(cell: Cell, name: str, folder: Path) -> float:
 def characterise(job) -> dict:
     """One cell: OUT over the grid at every corner, dOUT/dVCM, sigma at OUT over SAMPLES, area."""
     name, cell, folder = job
-    temps = tuple(sorted(set(GRID) | {27, 42.5}))
+    temps = tuple(sorted(set(GRID) | {27, VOUT_CENTRE_TEMP}))
     corners = {}
     for corner in CORNERS:
         run = sizing.sweep(cell, corner, temps=temps, folder=folder / corner)
@@ -588,7 +575,7 @@ def characterise_variants(design: dict, workers: int, folder: Path) -> list[dict
         base = sizing.design_cell(design, name)
         for mn3, mirror in itertools.product(SCALES, SCALES):
             tag = f"{name}_n{mn3:g}_p{mirror:g}"
-            jobs.append((name, variant(base, mn3, mirror), folder / tag))
+            jobs.append((name, sizing.resized(base, mn3, mirror), folder / tag))
     with ProcessPoolExecutor(workers) as pool:
         return list(pool.map(characterise, jobs))
 
@@ -671,7 +658,7 @@ def analytic(a: dict, b: dict, wa: float, slope_target: float, lsb_c: float) -> 
     def vout(corner, temp_list=GRID):
         return np.array([ga * at(a, corner, t) + gb * at(b, corner, t) for t in temp_list])
 
-    shift = 0.6 - (ga * at(a, "tt", 42.5) + gb * at(b, "tt", 42.5))
+    shift = VOUT_CENTRE - (ga * at(a, "tt", VOUT_CENTRE_TEMP) + gb * at(b, "tt", VOUT_CENTRE_TEMP))
     typical = vout("tt") + shift
     v27 = ga * at(a, "tt", 27) + gb * at(b, "tt", 27) + shift
     x = typical - v27
@@ -890,7 +877,7 @@ def centred(chain_for, lsb_c: float, folder: Path, workers: int, c0: float = 15.
 # the study: the search, then the chosen chain and its rivals simulated whole
 
 def levels_of(data: dict) -> dict:
-    return {"out_27": at(data, "tt", 27), "out_centre": at(data, "tt", 42.5),
+    return {"out_27": at(data, "tt", 27), "out_centre": at(data, "tt", VOUT_CENTRE_TEMP),
             "slope_mv_per_c": slope_of(data) * 1e3}
 
 
@@ -930,6 +917,11 @@ def simulate_option(option: Option, variants: list[dict], folder: Path, workers:
                               "rule": [asdict(item) for item in rule],
                               "margin": reach.worst(rule).margin}
     return result
+
+
+def slug(name: str) -> str:
+    """An attempt's name as a folder and a TOML key."""
+    return name.replace(" ", "_").replace(",", "").replace(".", "")
 
 
 def first_variant(variants: list[dict], name: str) -> dict:
@@ -972,7 +964,7 @@ def study(folder: Path, workers: int) -> dict:
     result = {"variants": variants, "front": [option_summary(item) for item in front(options)],
               "options": len(options), "attempts": {}}
     for name, option in attempts.items():
-        label = name.replace(" ", "_").replace(",", "").replace(".", "")
+        label = slug(name)
         simulated = cached(folder / label / "result.json",
                            lambda: simulate_option(option, variants, folder / label, workers))
         result["attempts"][name] = {"option": option_summary(option), "chain": simulated}
@@ -1060,7 +1052,7 @@ def chain_tables(result: dict) -> dict:
         "seeds": f"{FIRST_SEED} to {FIRST_SEED + SAMPLES - 1}"}
     tables["error_after_trim_c"] = {corner: corners[corner]["error_abs_c"] for corner in CORNERS}
     for name, attempt in result["attempts"].items():
-        tables[f"attempt.{name.replace(' ', '_').replace(',', '').replace('.', '')}"] = {
+        tables[f"attempt.{slug(name)}"] = {
             "name": name, "margin_codes": attempt["chain"]["mismatch"]["margin"],
             "margin_hand_codes": attempt["option"]["margin_codes"],
             "area_um2": attempt["option"]["area_um2"], "cells": attempt["option"]["cells"]}

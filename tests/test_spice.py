@@ -200,12 +200,13 @@ def test_missing_section_is_an_error(monkeypatch, tmp_path):
         spice.section_lines("tt")
 
 
-# a header that signoff 1.6c wrote for the primitives' ss corner (res and cap high)
+# a header that signoff 1.6c wrote for the primitives' ss corner (res and cap high), with the
+# kit's root written as $PDK_ROOT
 SIGNOFF_SS_HIGH = Path(__file__).resolve().parent / "fixtures" / "signoff_header_ss_high.spice"
 
 
 def test_corner_lines_match_signoffs_header_with_passives_set():
-    expected = [line.replace("/opt/pdk", os.environ["PDK_ROOT"]) for line in
+    expected = [line.replace("$PDK_ROOT", os.environ["PDK_ROOT"]) for line in
                 SIGNOFF_SS_HIGH.read_text().splitlines()
                 if line.startswith((".include", ".param MC", ".param corner", ".param process",
                                     ".param mismatch"))]
