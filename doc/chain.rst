@@ -214,6 +214,10 @@ their body area times 1.35, until each block is drawn.
    * - total
      - 29617 of 30000
 
+Drawn, the op-amp takes 11319 um2 and each buffer 10886 um2 (``doc/opamp.rst``, layout),
+44410 um2 for the four against the 15040 um2 above, so the sensor cannot meet its
+30000 um2 with them.
+
 The trim-range rule
 -------------------
 

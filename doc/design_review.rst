@@ -641,9 +641,11 @@ Third review round
    * - W2
      - A pfet diode load cannot hold the input pair's drain high enough for the buffers
        at ss and -40 C.
-     - Not built yet: the folded op-amp and its common-mode rows (``unbuilt:cell:tsens_opamp``).
-       ``design/chain.toml`` sets buffer B's input range to 0.756 to 0.985 V, above the
-       plan's 0.97 V.
+     - The folded op-amp (``doc/opamp.rst``). The rows ``buffer_cm_high`` (at least
+       1.00 V, above buffer B's 0.985 V in ``design/chain.toml``) and ``opamp_cm_high``
+       (0.97 V) run at every corner and at -40, 27 and 125 C on the extracted views, with
+       every pair and tail finger keeping V_DS of its V_DSAT plus 50 mV. The offset rows
+       ``buffer_offset_sigma`` and ``opamp_offset_sigma`` hold the chain study's targets.
    * - W3
      - At L 0.9 um the native gate needs 1.05 to 1.18 V, above the op-amp's range.
      - Not built yet (``unbuilt:cell:tsens_refdriver``). The chain puts VbREF at 0.944 to
@@ -655,7 +657,10 @@ Third review round
        not built yet.
    * - W5
      - A capacitor at the native gate lowers the op-amp's output pole by about 26 degrees.
-     - Not built yet (``unbuilt:cell:tsens_refdriver``).
+     - The op-amp has no capacitor at OUT: its Miller capacitor runs from OUT through RZ to
+       the first stage (``doc/opamp.rst``). ``driver_phase_margin`` runs the op-amp with
+       the native follower at L 0.5 um on its output. The driver cell itself is not built
+       yet (``unbuilt:cell:tsens_refdriver``).
 
 Found in the chain study
 ------------------------
@@ -710,3 +715,104 @@ Found in the chain study
        replaced by the plan's single 2.5 C line for the error after trim.
      - ``unbuilt:case:corner_curvature`` is closed on the chain's 1.92 and 1.64 C.
      - ``doc/chain.rst`` (error after trim).
+
+Found while building the op-amp
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Found
+     - Consequence
+     - Covered by
+   * - The kit's res_xhigh_po is a behavioural resistor whose value follows the voltage
+       across it. ngspice's dynamic gmin stepping drives it out of range (``Error: ... out
+       of range for ^``) on the node between the Miller capacitor and RZ, which only RZ
+       holds in DC. DC sweeps through the buffer's load of kit resistors stepped onto false
+       points with the output at -0.91 and 2.12 V.
+     - The op-amp benches set ``.option gminsteps=10``, give every node a first guess by
+       ``.nodeset``, and sweep DC against an ideal load of the card's nominal value. Any
+       ngspice error still fails a run.
+     - ``benches/opamp.py``; every op-amp row. The top-level benches will meet the same
+       resistor and must take the same care.
+   * - The buffer's loop gain read from its closed response, ``H / (1 - H)``, gave 48
+       degrees at ff and 125 C where the loop opened at the minus input gives 75: the
+       pair's common-mode gain enters ``1 - H``.
+     - The buffer's loop is opened in a copy of its netlist, with the gates of M2 moved
+       to a port of their own, and read as the op-amp's is.
+     - ``buffer_phase_margin``, ``buffer_loop_gain``.
+   * - The op-amp with M1 and M2 at W 12 um a finger could not be drawn, because the MOS
+       generator keeps fingers within 10 um of their tap.
+     - M1 and M2 are W 10 L 6 um, the same gate area.
+     - ``tests/test_opamp_layout.py`` draws both cells.
+
+Review of the op-amp
+--------------------
+
+The op-amp as designed (circuit, sizes, rows and their schematic figures), with the issue
+and the plan's block, windows and budgets, was given to a reviewer, who ran ngspice probes
+on the schematic netlists. The findings are below. The probes ran before the buffer's
+Miller capacitor grew from four 25 x 25 um to four 24.5 x 30 um units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - #
+     - Failing case
+     - Covered by
+   * - O1
+     - The buffer's phase margin falls as it sources more current into its load: at ff
+       and 125 C with the output at 1.00 V, 66.1, 54.7 and 36.3 degrees with the load's
+       far end at 0.80, 0.75 and 0.70 V (probe).
+     - The chain's largest VbB minus VbA at one corner and temperature is 0.144 V (from
+       ``design/chain.toml``, buffer inputs by corner), 0.61 uA through Ra and Rb. The
+       buffer rows put 0.20 V across the load (1.00 against 0.80 V), 0.84 uA. The top
+       level's op bench must hold VbB minus VbA within that 0.20 V:
+       ``unbuilt:case:buffer_load_current``.
+   * - O2
+     - With IB 10 % low the buffer keeps 58.7 degrees at ff, 125 C and 1.00 V (probe).
+     - After the larger Miller capacitor, 62.2 degrees there with IB at 0.45 uA (a copy
+       of ``benches/opamp.py`` with IB taken from the environment, on the buffer's
+       schematic netlist with the committed capacitors, about 15:38 UTC). The loop
+       rows run at the design IB; ``unbuilt:case:bias_tolerance`` keeps them to be run at
+       the extremes of IB that ``tsens_bias`` gives.
+   * - O3
+     - Over 60 mismatch samples at ff the op-amp draws 7.77 uA mean and 0.198 uA sigma, and
+       11 samples exceed the plan's 8 uA line (probe).
+     - The 8 uA line is the plan's budget for one op-amp, held at the corners by
+       ``opamp_supply_current`` and ``buffer_supply_current``. The specification's limit is
+       60 uA for the sensor, which the op bench holds (``tsens:spec:supply_current``,
+       pending). Not covered over mismatch for one op-amp.
+   * - O4
+     - Over 30 samples at ff, 125 C and 1.00 V the buffer's margin has 2.3 degrees of sigma,
+       58.5 degrees at 3 sigma low (probe, before the larger capacitor).
+     - Not covered: signoff draws mismatch samples at tt only. Listed as
+       ``unbuilt:case:margin_mismatch``.
+   * - O5
+     - At fs, -40 C and 1.14 V with VbREF at 0.969 V the native gate sits at 1.002 V, above
+       the 1.00 V window, and the operating point failed gmin stepping (probe).
+     - The crossings run (``doc/opamp.rst``) and the driver's native-gate row, which is
+       ``tsens_refdriver``'s (``unbuilt:cell:tsens_refdriver``).
+   * - O6
+     - The DC gain row loads the op-amp with 0.2 pF only (97 to 99 dB); with the buffer's
+       load its loop gain is 65.8 dB at ff and 125 C and 58.0 dB there at 1.14 V (probe).
+     - ``buffer_loop_gain`` and ``canceler_loop_gain``, at least 60 dB with each load; the
+       1.14 V case in the crossings run.
+   * - O7
+     - Gate area alone is 2683 um2 for the op-amp and 1777 um2 for the buffer, so four
+       drawn op-amps take about 18000 to 22000 um2 against the plan's 11200 (reasoned).
+     - The drawn cells: ``tsens_opamp.area_um2`` and ``tsens_buffer.area_um2``
+       (``doc/opamp.rst``, area), and ``tsens:spec:core_area``.
+   * - O8
+     - 40 samples cannot show the buffer's target with confidence: at 0.62 mV the 95 %
+       upper bound on sigma is 0.764 mV against 0.758 mV (probe of 200 samples gave
+       0.614 mV).
+     - ``buffer_offset_sigma`` judges the 40 samples' sigma as the specification's rows
+       do; ``doc/opamp.rst`` gives the bound beside it.
+   * - O9
+     - The buffer's loop rows run at inputs of 0.62, 0.80 and 1.00 V and the driver's at
+       VbREF of 0.944, 0.959 and 0.969 V, not at outputs of 0.20, 0.60 and 1.00 V.
+     - A follower's output is its input, so each runs over its own window
+       (``doc/opamp.rst``); the canceler's rows run at VOUT of 0.20, 0.60 and 1.00 V.

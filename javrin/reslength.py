@@ -123,6 +123,9 @@ def drawn(layout: kdb.Layout, cell: kdb.Cell) -> Drawn:
     conductors = {"head": head}
     for name in STACK[1:]:
         conductors[name] = layer(name)
+    # a via3 over capm lands on the capacitor's top plate, not on the met3 under it
+    conductors["via3"] = conductors["via3"] - layer("capm")
+    l2n.register(conductors["via3"], "via3_off_capm")
     for name in STACK:
         l2n.connect(conductors[name])
     for lower, upper in zip(STACK, STACK[1:]):

@@ -8,6 +8,9 @@ MOS_PINS = {
     "nfet": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "pfet": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
 }
+# pin offsets of the kit's resistor and MIM capacitor symbols
+RESISTOR_PINS = {"P": (0, -30), "M": (0, 30), "B": (-20, 0)}
+CAPACITOR_PINS = {"c0": (0, -30), "c1": (0, 30)}
 PORT_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
 
 
@@ -23,6 +26,16 @@ class Mos:
     @property
     def channel(self) -> str:
         return self.model[:4]
+
+
+@dataclass
+class Part:
+    """A kit device other than a MOS: its symbol, pin offsets, nets by pin and properties."""
+    name: str
+    symbol: str
+    pins: dict
+    nets: dict
+    params: dict = field(default_factory=dict)
 
 
 def _pin_label(index: int, x: float, y: float, net: str, left: bool) -> str:
@@ -41,12 +54,18 @@ def schematic_text(ports, devices, note: str, columns: int = 8) -> str:
     for index, device in enumerate(devices):
         x = 200 + 160 * (index % columns)
         y = -100 + 160 * (index // columns)
-        body = "\n".join([f"name={device.name}", f"L={device.l:g}", f"W={device.w:g}", "nf=1",
-                          "mult=1", f"model={device.model}", "spiceprefix=X"])
-        lines.append(f"C {{sky130_fd_pr/{device.model}.sym}} {x} {y} 0 0 {{{body}\n}}")
-        for pin, (dx, dy) in MOS_PINS[device.channel].items():
+        if isinstance(device, Part):
+            body = "\n".join([f"name={device.name}"] +
+                             [f"{key}={value}" for key, value in device.params.items()])
+            symbol, pins = device.symbol, device.pins
+        else:
+            body = "\n".join([f"name={device.name}", f"L={device.l:g}", f"W={device.w:g}",
+                              "nf=1", "mult=1", f"model={device.model}", "spiceprefix=X"])
+            symbol, pins = device.model, MOS_PINS[device.channel]
+        lines.append(f"C {{sky130_fd_pr/{symbol}.sym}} {x} {y} 0 0 {{{body}\n}}")
+        for pin, (dx, dy) in pins.items():
             label += 1
-            lines.append(_pin_label(label, x + dx, y + dy, device.nets[pin], pin == "G"))
+            lines.append(_pin_label(label, x + dx, y + dy, device.nets[pin], dx < 0))
     return "\n".join(lines) + "\n"
 
 

@@ -6,6 +6,8 @@ import klayout.db as kdb
 import pytest
 
 from javrin import primitives, reslength
+from javrin.devices import contacts
+from javrin.devices.capacitor import cap_mim_m3_1
 from javrin.devices.resistor import HEAD, Segment, chain, draw_segment, head_to_met1, implants
 from javrin.layout import Box, new_drawing, new_layout, write_gds
 
@@ -189,6 +191,25 @@ def test_branches_to_unlabelled_nets_are_not_guessed(tmp_path, capsys):
     assert code == 2 and out == ""
     assert err.startswith("error: cannot pair XR1 (P N1), XR2 (N1 M), XR3 (P N2), XR4 (N2 M), ")
     assert err.count("the body at") == 4
+
+
+def test_capacitor_keeps_its_plates_apart(tmp_path, capsys):
+    # the resistor's top end on a MIM's met4 plate, whose met3 plate carries another label
+    drawing = layout_of([(0.35, 3.5, "P", "M")])
+    plates = drawing.place(cap_mim_m3_1(drawing.layout, "mim", 5.0, 5.0), 3.0, 0.0)
+    head = drawing.ports["M"][0].box
+    side = contacts.stack_footprint("met1", "met4")
+    stack = Box(head.x0, head.y0, head.x0 + side, head.y0 + side)
+    contacts.via_stack(drawing, "met1", "met4", stack)
+    drawing.rect("met4", stack.x0, stack.y0, plates["TOP"][0].box.x0 + 1.0, stack.y1)
+    bottom = plates["BOTTOM"][0].box
+    drawing.cell.shapes(drawing.layer_index("met3", "label")).insert(
+        kdb.DText("Q", *bottom.center))
+    text = subcircuit("P M Q B", [resistor("R1", "P", "M", 3.5),
+                                  "XC1 M Q sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1"])
+    code, out, err = check(tmp_path, capsys, drawing, text)
+    assert code == 0, err
+    assert "XR1 P M: drawn L 3.5 W 0.35" in out
 
 
 def test_horizontal_body_is_measured_along_its_heads(tmp_path, capsys):

@@ -3,12 +3,15 @@ import sys
 from pathlib import Path
 
 from javrin.cells.calcell import calcell
+from javrin.cells.opamp import opamp_cell
 from javrin.layout import new_layout, write_gds
 from javrin.netlist import NetlistError
 
 CELLS = {
     "tsens_calcell_a": lambda layout: calcell(layout, "tsens_calcell_a"),
     "tsens_calcell_b": lambda layout: calcell(layout, "tsens_calcell_b"),
+    "tsens_opamp": lambda layout: opamp_cell(layout, "tsens_opamp"),
+    "tsens_buffer": lambda layout: opamp_cell(layout, "tsens_buffer"),
 }
 
 

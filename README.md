@@ -58,13 +58,14 @@ The kit is found through `$PDK_ROOT` (`sky130A`).
 | `javrin/coefficients.py` | the coefficient study: alpha of the lvt devices and v, v' of res_xhigh_po (`doc/coefficients.rst`) |
 | `javrin/sizing.py` | the sizing study of the calibrated cells, the canceler's signed gains and the cells' schematics (`doc/sizing.rst`) |
 | `javrin/chain.py`, `javrin/reach.py` | the chain study of the canceler, the string, the weights and the op-amps' targets (`doc/chain.rst`), and the trim-range rule it and the top level use |
+| `javrin/opamp.py` | the op-amp's topology, its two sizings' schematics from `design/opamp.toml` (`python -m javrin.opamp schematics`) and the hand offset (`python -m javrin.opamp hand`; `doc/opamp.rst`) |
 | `javrin/xschem.py` | writes xschem schematics and symbols for generated cells |
-| `javrin/cells/` | the sensor's cells, placement and wiring only (`calcell.py`; `python -m javrin.cells.build`) |
-| `design/` | `sizing.toml`, written by `python -m javrin.sizing choose` or `resize`, and `chain.toml`, written by `python -m javrin.chain write`, each naming its run |
+| `javrin/cells/` | the sensor's cells, placement and wiring only (`calcell.py`, and `opamp.py` for the op-amp and the buffer; `python -m javrin.cells.build`) |
+| `design/` | `sizing.toml`, written by `python -m javrin.sizing choose` or `resize`, and `chain.toml`, written by `python -m javrin.chain write`, each naming its run; `opamp.toml`, the op-amp's and the buffer's sizes, written by hand |
 | `xschem/`, `netlists/` | schematics, and their netlists as xschem writes them (generated, committed) |
-| `benches/` | benches that `signoff` runs: `wiring.py` for the primitives, `mirror.py` and `pair_offset.py` for the matched cells, `calcell.py` for the calibrated cells |
+| `benches/` | benches that `signoff` runs: `wiring.py` for the primitives, `mirror.py` and `pair_offset.py` for the matched cells, `calcell.py` for the calibrated cells, `opamp.py` for the op-amp and the buffer |
 | `signoff/` | the sign-off configurations, the locked limits' copy and the pending list |
-| `doc/` | the design review table and the reports: `wiring.rst` (the primitives' wiring resistance by hand), `matched.rst`, `rings.rst`, `coefficients.rst`, `sizing.rst`, `calcell.rst` |
+| `doc/` | the design review table and the reports: `wiring.rst` (the primitives' wiring resistance by hand), `matched.rst`, `rings.rst`, `coefficients.rst`, `sizing.rst`, `calcell.rst`, `chain.rst`, `opamp.rst` |
 
 A schematic draws each transistor finger as its own one-finger instance, repeated,
 with no `m=` and no `nf` above 1. The kit scales a corner's threshold shift by the
@@ -106,7 +107,11 @@ The chain study (`doc/chain.rst`) chose the non-inverting summer, the weights, t
 and the op-amps' targets, and resized the cells' mirrors. Its best design misses the
 trim-range rule by 0.64 codes at ss, which stands on `signoff/pending`.
 
-The rest of the sensor is not built yet.
+The op-amp `tsens_opamp` and the unity buffer `tsens_buffer` are sized to the chain
+study's targets and laid out (`doc/opamp.rst`). Their rows (offset over mismatch, gain,
+unity-gain frequency, supply current, common-mode range, phase and loop gain in each
+instance's loop, and the buffer's transfer and step) run on the extracted views in
+`signoff/tsens.toml`. The rest of the sensor is not built yet.
 `signoff/pending` lists every row, cell, primitive and fault not built or not met,
 and `signoff run signoff/tsens.toml` ends `SIGNOFF OPEN` until the list is empty.
 
