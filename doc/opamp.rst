@@ -2,8 +2,8 @@ Op-amp and unity buffer
 =======================
 
 ``tsens_opamp`` is the two-stage op-amp of the canceler and the VbREF driver, and
-``tsens_buffer`` is the same circuit in unity gain for each calibrated cell, with half the
-matched gate area. Both are drawn from ``design/opamp.toml``: ``python -m javrin.opamp
+``tsens_buffer`` is the same circuit in unity gain for each calibrated cell, with about 0.6
+of the matched gate area and a larger Miller capacitor. Both are drawn from ``design/opamp.toml``: ``python -m javrin.opamp
 schematics`` writes ``xschem/tsens_opamp.sch`` and ``xschem/tsens_buffer.sch``, the
 netlists follow from xschem, and ``javrin/cells/opamp.py`` lays both out from the
 netlists.
@@ -43,8 +43,9 @@ branches into the pfet diodes MP3 (gate of MP1, MP2), MP4 (the cascodes' gate) a
 (gate of M6). MP3 and MP1 share W and L, and MP5 and M6 share W and L, so each current
 follows IB by a finger count.
 
-The drains of MP1 and MP2 sit at 0.73 to 0.95 V, so the pair keeps its V_DS up to an input
-of VDD at most corners. MP1 is long and strongly inverted so that its mismatch reaches the
+MP4 sets the cascodes' gate so that the drains of MP1 and MP2 sit about 0.3 V below VDD,
+which keeps the pair's V_DS up to an input of VDD at most corners (the common-mode rows
+below). MP1 is long and strongly inverted so that its mismatch reaches the
 input at about 0.3 times.
 
 Sizes
@@ -77,18 +78,18 @@ W and L in um, fingers as drawn; the buffer differs only where given.
      - 0.5 uA each
    * - M1, M2
      - input pair
-     - 12 / 5 x 8 each
-     - 6 / 5 x 8 each
+     - 10 / 6 x 8 each
+     - 6 / 6 x 8 each
      - 1.5 uA each
    * - MP1, MP2
      - folded current sources
      - 1.875 / 20 x 8 each
-     - 1.325 / 14.14 x 8 each
+     - 1.455 / 15.5 x 8 each
      - 2 uA each
    * - MP3
      - diode of MP1, MP2
      - 1.875 / 20 x 2
-     - 1.325 / 14.14 x 2
+     - 1.455 / 15.5 x 2
      - 0.5 uA
    * - MC1, MC2
      - cascodes
@@ -98,7 +99,7 @@ W and L in um, fingers as drawn; the buffer differs only where given.
    * - MN1, MN2
      - mirror, MN2 the diode
      - 1.1 / 20 x 4 each
-     - 0.78 / 14.14 x 4 each
+     - 0.855 / 15.5 x 4 each
      - 0.5 uA each
    * - MP4
      - cascode bias diode
@@ -123,7 +124,7 @@ W and L in um, fingers as drawn; the buffer differs only where given.
    * - CC0 to CC3
      - Miller capacitor, cap_mim_m3_1
      - 25 x 25 each, about 5 pF
-     -
+     - 24.5 x 30 each, about 5.9 pF
      -
 
 Offset by hand
@@ -133,7 +134,8 @@ Each matched device's mismatch reaches the input through its gm over the pair's,
 the kit's constants (5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt) the
 input offset is ``sqrt(2 sum (gm_i / gm_1)^2 A_i^2 / (W L)_i)`` over M1, MP1 and MN1.
 ``python -m javrin.opamp hand`` reads the gm ratios from one operating point of each
-schematic at tt and 27 C in unity gain (0.85 V in for the op-amp, 0.80 V for the buffer).
+schematic at tt and 27 C in unity gain (0.85 V in for the op-amp, 0.80 V for the buffer);
+the table is its output at 15:52 UTC on commit f453627.
 
 .. list-table::
    :header-rows: 1
@@ -143,19 +145,19 @@ schematic at tt and 27 C in unity gain (0.85 V in for the op-amp, 0.80 V for the
      - tsens_buffer gm ratio, area, line
    * - M1
      - 1.000, 480 um2, 0.249 mV
-     - 1.000, 240 um2, 0.352 mV
+     - 1.000, 288 um2, 0.321 mV
    * - MP1
-     - 0.301, 300 um2, 0.189 mV
-     - 0.327, 150 um2, 0.291 mV
+     - 0.312, 300 um2, 0.196 mV
+     - 0.335, 180 um2, 0.271 mV
    * - MN1
-     - 0.157, 88 um2, 0.091 mV
-     - 0.177, 44 um2, 0.146 mV
+     - 0.163, 88 um2, 0.095 mV
+     - 0.182, 53 um2, 0.136 mV
    * - input offset sigma
-     - 0.461 mV
-     - 0.678 mV
+     - 0.468 mV
+     - 0.625 mV
 
 The 40 samples of the rows below (signoff's seeds) give 0.392 and 0.568 mV on the
-extracted views, 15 and 9 % under the hand values. Forty samples estimate a sigma within
+extracted views, 16 and 9 % under the hand values (0.468 and 0.625 mV). Forty samples estimate a sigma within
 about 11 % (one standard error), so at the buffer's 0.568 mV the 95 % upper bound is
 about 0.70 mV, under its 0.758 mV target. Before the buffer's matched devices grew from
 half to about 0.6 of the op-amp's area, 100 samples of seeds 1 to 100 gave 0.633 mV on
