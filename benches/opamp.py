@@ -9,8 +9,7 @@ from javrin.devices.resistor import Segment, resistance
 from javrin.spice import SpiceError, simulate
 
 USAGE = ("usage: opamp.py open|loop NETWORK|range|offset|transfer|step CELL\n"
-         "  NETWORK is buffer, canceler or driver; loop, range and transfer read "
-         "SIGNOFF_LEVEL where the row sets it")
+         "  NETWORK is buffer, canceler or driver; loop reads its level from SIGNOFF_LEVEL")
 MEASURES = ("open", "loop", "range", "offset", "transfer", "step")
 NETWORKS = ("buffer", "canceler", "driver")
 
@@ -33,7 +32,7 @@ FOLLOWER_CURRENT = "3u"
 
 # common-mode sweep, and the margin every input device keeps above its V_DSAT
 SWEEP = (0.30, 1.20, 0.005)
-# the input moves 1 V in 1 ms, a thousandth of the op-amp's unity-gain frequency
+# the input moves 1 V in 1 ms, which a follower of 1 MHz tracks within 0.2 mV
 RAMP_RATE = 1e3
 RAMP_START = 20e-6
 RAMP_STEP = 1e-6
