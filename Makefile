@@ -6,15 +6,17 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 PRIMITIVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/prim_*.sch))
-CELLS := tsens_calcell_a tsens_calcell_b tsens_opamp tsens_buffer
+CELLS := tsens_calcell_a tsens_calcell_b tsens_opamp tsens_buffer tsens_refdriver tsens_trimref \
+	tsens_bias
 LAYOUTS := $(patsubst %,build/gds/%.gds,$(PRIMITIVES) $(CELLS))
 JAVRIN := $(wildcard javrin/*.py javrin/*/*.py)
 # layouts that hold guard rings, each checked by javrin.ringcheck for the rings it must hold
 RING_CELLS := prim_nfet_ptap_ring prim_pfet_nwell_ring $(CELLS)
 RING_COUNTS := prim_nfet_ptap_ring:1 prim_pfet_nwell_ring:1 tsens_calcell_a:2 tsens_calcell_b:2 \
-	tsens_opamp:2 tsens_buffer:2
+	tsens_opamp:2 tsens_buffer:2 tsens_refdriver:3 tsens_trimref:5 tsens_bias:2
 # layouts that hold res_xhigh_po, each checked by javrin.reslength against its netlist
-RES_CELLS := prim_res_xhigh_po_min prim_res_xhigh_po_chain prim_res_array tsens_opamp tsens_buffer
+RES_CELLS := prim_res_xhigh_po_min prim_res_xhigh_po_chain prim_res_array tsens_opamp tsens_buffer \
+	tsens_refdriver tsens_trimref tsens_bias
 
 .PHONY: all venv netlists update-netlists gds ringcheck reslength signoff test pytest clean
 

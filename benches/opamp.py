@@ -6,6 +6,7 @@ import numpy as np
 
 from javrin import netlist, opamp
 from javrin.devices.resistor import Segment, resistance
+from javrin.loop import BenchError, head, loop_figures, need, open_copy, read_loop, read_table
 from javrin.spice import SpiceError, simulate
 
 USAGE = ("usage: opamp.py open|loop NETWORK|range|offset|transfer|step CELL\n"
@@ -47,10 +48,6 @@ OPEN_BUFFER = "tsens_buffer_open"
 # inner nodes near their typical levels, the zero resistor's two ends alike
 INNER_GUESS = {"x1": 0.85, "x2": 0.85, "y1": 0.5, "y2": 0.5, opamp.ZERO_NODE: 0.5, "tail": 0.35,
                "vbp": 0.4, "vbc": 0.25, "vbo": 0.65}
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def ports_for(cell: str) -> dict:
@@ -122,14 +119,6 @@ def supplies(vdd: float, bias: float) -> list[str]:
     return [f"Vdd vdd 0 {vdd!r}", "Vib vib 0 1.2", f"Iib vib ib {bias!r}"]
 
 
-def head(title: str, header: Path, cells: Path, temp: float) -> list[str]:
-    # dynamic gmin stepping drives the kit's res_xhigh_po, whose value follows the voltage
-    # across it, out of range on the zero resistor's node, which only it holds in DC; the
-    # older stepping does not
-    return [f"* {title}", f".include {header}", f".include {cells}", f".temp {temp!r}",
-            ".option gminsteps=10"]
-
-
 def loop_deck(env: dict, kind: str, level: float) -> str:
     cell = env["cell"]
     lines, back, plus, guess = network(kind, level)
@@ -139,8 +128,9 @@ def loop_deck(env: dict, kind: str, level: float) -> str:
     cells = env["cells"]
     if cell == "tsens_buffer":
         # the buffer closes its loop inside, so a copy of it has the minus input's gates apart
+        env["folder"].mkdir(parents=True, exist_ok=True)
         cells = env["folder"] / "open_buffer.spice"
-        cells.write_text(open_copy(env["cells"], cell))
+        cells.write_text(open_copy(env["cells"], cell, OPEN_BUFFER))
         cell = OPEN_BUFFER
         instance = f"Xdut {' '.join(ports_for('tsens_buffer')[port] for port in env['order'])} inn {cell}"
     else:
@@ -151,85 +141,6 @@ def loop_deck(env: dict, kind: str, level: float) -> str:
             f"let t = -v({back}) / v(inn)", "wrdata loop.txt t", ".endc", ".end"]
     return "\n".join(head(f"{cell} in the {kind} loop", env["header"], cells, env["temp"])
                      + supplies(env["vdd"], env["bias"]) + body) + "\n"
-
-
-def open_copy(path: Path, cell: str) -> str:
-    """The buffer's subcircuit as OPEN_BUFFER, with the gates on OUT moved to a new port INN.
-
-    Only the input pair's minus half has its gate on OUT, so the copy is the op-amp of the
-    buffer with its loop open at those gates; wiring and its capacitance stay on OUT.
-    """
-    lines = netlist.logical_lines(path.read_text())
-    copied = []
-    inside = False
-    moved = 0
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside = True
-            copied.append(" ".join([".subckt", OPEN_BUFFER] + words[2:] + ["INN"]))
-            continue
-        if not inside:
-            continue
-        if keyword == ".ends":
-            copied.append(".ends")
-            break
-        positional = [word for word in words[1:] if "=" not in word]
-        if keyword.startswith("x") and len(positional) == 5 and positional[1] == "OUT" and \
-                positional[-1].endswith("fet_01v8_lvt"):
-            words[2] = "INN"
-            moved += 1
-        copied.append(" ".join(words))
-    if not inside or copied[-1] != ".ends":
-        raise BenchError(f"{path}: no whole subcircuit {cell}")
-    if moved == 0:
-        raise BenchError(f"{path}: no gate of {cell} is on OUT")
-    return "\n".join(copied) + "\n"
-
-
-def loop_figures(frequency: np.ndarray, gain: np.ndarray) -> dict:
-    """DC loop gain, crossover and phase margin from a loop gain that is positive at DC."""
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if frequency.size < 3 or frequency.shape != gain.shape or not np.all(np.isfinite(gain)):
-        raise BenchError("the loop gain is empty, short or not finite")
-    if np.any(np.diff(frequency) <= 0):
-        raise BenchError("the frequencies do not rise")
-    magnitude = np.abs(gain)
-    if gain[0].real <= 0 or magnitude[0] <= 1:
-        raise BenchError(f"the loop gain at {frequency[0]:g} Hz is {gain[0]:.4g}, "
-                         "not positive and above 1")
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0:
-        raise BenchError(f"the loop gain stays above 1 up to {frequency[-1]:g} Hz")
-    after = below[0]
-    before = after - 1
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    share = np.log(magnitude[before]) / (np.log(magnitude[before]) - np.log(magnitude[after]))
-    crossover = np.exp(np.log(frequency[before])
-                       + share * (np.log(frequency[after]) - np.log(frequency[before])))
-    phase_at = phase[before] + share * (phase[after] - phase[before])
-    return {"gain_db": float(20 * np.log10(magnitude[0])), "crossover_hz": float(crossover),
-            "pm_deg": float(180 + phase_at)}
-
-
-def read_loop(path: Path) -> tuple[np.ndarray, np.ndarray]:
-    table = read_table(path, 3)
-    return table[:, 0], table[:, 1] + 1j * table[:, 2]
-
-
-def read_table(path: Path, columns: int) -> np.ndarray:
-    if not path.is_file():
-        raise BenchError(f"no table {path}")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path}: {error}") from None
-    if table.shape[0] < 3 or table.shape[1] < columns:
-        raise BenchError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, "
-                         f"not at least 3 of {columns}")
-    return table
 
 
 def instance_lines(path: Path, cell: str) -> list[list[str]]:
@@ -502,12 +413,6 @@ def measure(what: str, cell: str, kind: str | None) -> dict:
         table = read_table(result.folder / "step.txt", 2)
         figures = step_figures(table[:, 0], table[:, 1])
     return figures
-
-
-def need(result, name: str) -> float:
-    if name not in result.values:
-        raise BenchError(f"{result.folder}: no {name} printed")
-    return result.values[name]
 
 
 def main(argv: list[str]) -> int:

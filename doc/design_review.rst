@@ -648,8 +648,10 @@ Third review round
        ``buffer_offset_sigma`` and ``opamp_offset_sigma`` hold the chain study's targets.
    * - W3
      - At L 0.9 um the native gate needs 1.05 to 1.18 V, above the op-amp's range.
-     - Not built yet (``unbuilt:cell:tsens_refdriver``). The chain puts VbREF at 0.944 to
-       0.969 V, above the plan's 0.91 V, which the driver's native-gate row must hold.
+     - The follower is drawn at L 0.5 um (``doc/trimref.rst``). ``refdriver_gate_low`` and
+       ``refdriver_gate_high`` hold the gate inside 0.20 to 1.00 V at every corner and at
+       -40, 27 and 125 C with VbREF at taps 0 and 31, and ``refdriver_gate_low_supply``
+       at fs, -40 C and 1.14 V with VbREF at tap 31, which follows the supply.
    * - W4
      - The error-after-trim lines summed to 3.52 C against 3 C.
      - The chain study's error after trim with the readout fitted at tt: 1.92 C at ss and
@@ -659,8 +661,9 @@ Third review round
      - A capacitor at the native gate lowers the op-amp's output pole by about 26 degrees.
      - The op-amp has no capacitor at OUT: its Miller capacitor runs from OUT through RZ to
        the first stage (``doc/opamp.rst``). ``driver_phase_margin`` runs the op-amp with
-       the native follower at L 0.5 um on its output. The driver cell itself is not built
-       yet (``unbuilt:cell:tsens_refdriver``).
+       the native follower at L 0.5 um on its output, and ``refdriver_phase_margin`` the
+       drawn driver with Rg and the wiring on VbREF at -40, 27 and 125 C. The follower's
+       source pole lies about 30 times above the crossover (``doc/trimref.rst``).
 
 Found in the chain study
 ------------------------
@@ -816,3 +819,101 @@ Miller capacitor grew from four 25 x 25 um to four 24.5 x 30 um units.
        VbREF of 0.944, 0.959 and 0.969 V, not at outputs of 0.20, 0.60 and 1.00 V.
      - A follower's output is its input, so each runs over its own window
        (``doc/opamp.rst``); the canceler's rows run at VOUT of 0.20, 0.60 and 1.00 V.
+
+Found while building the trim reference
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Found
+     - Consequence
+     - Covered by
+   * - SPICE ignores case in net names, so taps named t0 to t4 were the code bits T0 to T4:
+       the first schematic shorted five taps to the bits.
+     - The taps are named tap0 to tap31.
+     - ``tests/test_trimref.py`` refuses a net that differs from a port by case alone.
+   * - With switches of L 0.35 um, the off switches' leakage at 125 C moved the mux's output
+       by up to 0.33 mV at fs on the schematic, four tenths of a step.
+     - The switches are L 1.0 um: 7 uV there.
+     - ``trimref_mux_leakage`` at 125 C and every corner.
+   * - A sink of 3 uA under the follower put the driver at 11.08 uA against the plan's 11 uA
+       for an op-amp and the follower.
+     - The sink is 2 uA, enough for the follower's source pole (R3 below).
+     - ``refdriver_supply_current``, ``refdriver_pole_ratio``.
+
+Review of the trim reference and the bias
+-----------------------------------------
+
+The trim reference, the VbREF driver and the bias as first drawn up (circuits, sizes, rows
+and their schematic figures), with the issue and the plan's block, were given to a reviewer,
+who ran ngspice probes on the schematic netlists. The findings and what changed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - #
+     - Failing case
+     - Covered by
+   * - R1
+     - The bias oscillated at fs and -40 C, 3 MHz, IB 0.53 to 0.63 uA peak to peak; the
+       bench read one instant (probe).
+     - The start-up was the cause (R2). ``bias_ripple`` reads the outputs' peak to peak
+       over the last 20 % of the run at 2 ns steps, at -40, 27 and 125 C; 0.18 fA at fs
+       and -40 C on the schematic after the change.
+   * - R2
+     - The start-up never let go: MSN (W 10, L 0.5 um) at MN1's gate voltage could not
+       pull ``su`` below 0.39 V, so MSK added up to 37 % to IB (probe).
+     - MSN is two fingers of MN1's size, so it sinks twice MN1's current against MSP's
+       0.3 uA. ``bias_startup_released`` holds ``su`` below 0.1 V at -40, 27 and 125 C
+       (0.011 V at fs and -40 C on the schematic).
+   * - R3
+     - The minus input's gates put 2.16 pF on VbREF, so the follower's source pole was only
+       2.0 to 2.7 times the crossover with a 1 uA sink (probe).
+     - The sink is 2 uA, and ``refdriver_pole_ratio`` holds the ratio above 3 with the
+       gates' capacitance read at the operating point (3.46 at least on the schematic,
+       ss, -40 C, tap 0).
+   * - R4
+     - The bench opened the loop by moving the minus input's gates onto the injection
+       node, which took their capacitance off VbREF (probe).
+     - The bench puts the gates' capacitance (``cgg`` at the operating point) back on
+       VbREF before the AC run.
+   * - R5
+     - The summing node was held at 0.85 V at every temperature; VP sits near 0.95 V at
+       -40 C and 0.75 V at 125 C, which changes Rg's current and the follower's pole.
+     - The bench moves the summing node from 0.95 V at -40 C to 0.75 V at 125 C. The
+       canceler's own loop behind the node is not attached; it is a voltage source here.
+   * - R6
+     - Some nodesets led ngspice to false operating points (VbREF at -4.51 V, 23.7 V), which
+       the benches did not check (probe).
+     - Both benches refuse an operating point where VbREF sits more than 2 mV from its
+       input or the gate lies outside the supply, and both draw Rg as one ideal resistor of
+       the card's nominal value; the driver's deck has no nodeset. With Rg as kit units the
+       check caught VbREF at -4.1 V (driver, sf, 125 C, in a sign-off run) and 4.3 V off
+       (codes, ss, -40 C, in the crossings run).
+   * - R7
+     - The rows use the chain study's 2.39 and 3.42 V/V where the issue gives the plan's
+       2.59 and 3.52 V/V; at 2.59 V/V the 0.5 C step is 0.781 mV and the steps of 0.80 mV
+       would miss it.
+     - The canceler's k is 12 / 5 = 2.4 (``design/chain.toml``), and the chain's sweeps
+       read 2.39 and 3.42 V/V (``doc/chain.rst``). The rows keep the chain's figures; the
+       top level's trim bench judges the step in C on the whole chain.
+   * - R8
+     - Over 600 samples the string's sigma at VOUT is 1.861 mV, at its 1.84 mV line; 40
+       samples read from 1.56 to 2.23 mV (probe).
+     - ``trimref_string_sigma`` judges signoff's 40 samples; where it misses, the row is
+       listed with its figure. The tap ratio's and VCM's sigmas are given beside their hand
+       values in ``doc/trimref.rst``.
+   * - R9
+     - The trim step falls from 0.801 mV at 27 C to 0.778 mV at 125 C, because the trim
+       units' heads are 16 % of their resistance and drift apart from the bodies.
+     - Not covered by a row of the cell; the trim bench's error over temperature carries it
+       (``tsens:spec:trim_error``, pending).
+   * - R10
+     - ``tsens_trimref`` holds the driver's devices flat, so its own copy's wiring from
+       ``sel`` is never run through the loop rows.
+     - The copy is the placed ``tsens_refdriver`` cell; LVS compares the flat devices.
+       ``trimref_codes`` runs the whole extracted cell at every code. The loop rows run on
+       the driver alone.

@@ -184,6 +184,7 @@ RULES = {
     "xpc.slot_length": 2.0,  # licon slot length, licon.1c (magic out)
     "xpc.slot_space": 0.52,  # licon slots side by side (magic out)
     "xpc.space": 0.21,      # precision resistor to precision resistor, poly.2 (magic)
+    "xpc.ndiff": 0.525,     # precision resistor to N+ diffusion, rpm.3 + rpm.6 + nsd.5a (magic)
 }
 
 

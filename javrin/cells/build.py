@@ -2,8 +2,11 @@ import argparse
 import sys
 from pathlib import Path
 
+from javrin.cells.bias import bias_cell
 from javrin.cells.calcell import calcell
 from javrin.cells.opamp import opamp_cell
+from javrin.cells.refdriver import refdriver_cell
+from javrin.cells.trimref import trimref_cell
 from javrin.layout import new_layout, write_gds
 from javrin.netlist import NetlistError
 
@@ -12,6 +15,9 @@ CELLS = {
     "tsens_calcell_b": lambda layout: calcell(layout, "tsens_calcell_b"),
     "tsens_opamp": lambda layout: opamp_cell(layout, "tsens_opamp"),
     "tsens_buffer": lambda layout: opamp_cell(layout, "tsens_buffer"),
+    "tsens_refdriver": lambda layout: refdriver_cell(layout, "tsens_refdriver"),
+    "tsens_trimref": lambda layout: trimref_cell(layout, "tsens_trimref"),
+    "tsens_bias": lambda layout: bias_cell(layout, "tsens_bias"),
 }
 
 

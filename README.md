@@ -59,13 +59,15 @@ The kit is found through `$PDK_ROOT` (`sky130A`).
 | `javrin/sizing.py` | the sizing study of the calibrated cells, the canceler's signed gains and the cells' schematics (`doc/sizing.rst`) |
 | `javrin/chain.py`, `javrin/reach.py` | the chain study of the canceler, the string, the weights and the op-amps' targets (`doc/chain.rst`), and the trim-range rule it and the top level use |
 | `javrin/opamp.py` | the op-amp's topology, its two sizings' schematics from `design/opamp.toml` (`python -m javrin.opamp schematics`) and the hand offset (`python -m javrin.opamp hand`; `doc/opamp.rst`) |
+| `javrin/trimref.py` | the trim reference's string, mux and VbREF driver and the bias as schematics from `design/reference.toml`, `design/chain.toml` and `design/opamp.toml` (`python -m javrin.trimref schematics`), and the string's hand sigmas (`doc/trimref.rst`) |
+| `javrin/loop.py` | what the op-amp and trim reference benches share: a loop's gain and phase margin, a cell's netlist with a loop opened at its gates, and reading ngspice's tables |
 | `javrin/xschem.py` | writes xschem schematics and symbols for generated cells |
-| `javrin/cells/` | the sensor's cells, placement and wiring only (`calcell.py`, and `opamp.py` for the op-amp and the buffer; `python -m javrin.cells.build`) |
-| `design/` | `sizing.toml`, written by `python -m javrin.sizing choose` or `resize`, and `chain.toml`, written by `python -m javrin.chain write`, each naming its run; `opamp.toml`, the op-amp's and the buffer's sizes, written by hand |
+| `javrin/cells/` | the sensor's cells, placement and wiring only (`calcell.py`, `opamp.py` for the op-amp and the buffer, `refdriver.py`, `trimref.py` and `bias.py`; `python -m javrin.cells.build`) |
+| `design/` | `sizing.toml`, written by `python -m javrin.sizing choose` or `resize`, and `chain.toml`, written by `python -m javrin.chain write`, each naming its run; `opamp.toml`, the op-amp's and the buffer's sizes, and `reference.toml`, the driver's, mux's and bias's, written by hand |
 | `xschem/`, `netlists/` | schematics, and their netlists as xschem writes them (generated, committed) |
-| `benches/` | benches that `signoff` runs: `wiring.py` for the primitives, `mirror.py` and `pair_offset.py` for the matched cells, `calcell.py` for the calibrated cells, `opamp.py` for the op-amp and the buffer |
+| `benches/` | benches that `signoff` runs: `wiring.py` for the primitives, `mirror.py` and `pair_offset.py` for the matched cells, `calcell.py` for the calibrated cells, `opamp.py` for the op-amp and the buffer, `trimref.py` for the trim reference, its driver and the bias |
 | `signoff/` | the sign-off configurations, the locked limits' copy and the pending list |
-| `doc/` | the design review table and the reports: `wiring.rst` (the primitives' wiring resistance by hand), `matched.rst`, `rings.rst`, `coefficients.rst`, `sizing.rst`, `calcell.rst`, `chain.rst`, `opamp.rst` |
+| `doc/` | the design review table and the reports: `wiring.rst` (the primitives' wiring resistance by hand), `matched.rst`, `rings.rst`, `coefficients.rst`, `sizing.rst`, `calcell.rst`, `chain.rst`, `opamp.rst`, `trimref.rst` |
 
 A schematic draws each transistor finger as its own one-finger instance, repeated,
 with no `m=` and no `nf` above 1. The kit scales a corner's threshold shift by the
@@ -111,7 +113,9 @@ The op-amp `tsens_opamp` and the unity buffer `tsens_buffer` are sized to the ch
 study's targets and laid out (`doc/opamp.rst`). Their rows (offset over mismatch, gain,
 unity-gain frequency, supply current, common-mode range, phase and loop gain in each
 instance's loop, and the buffer's transfer and step) run on the extracted views in
-`signoff/tsens.toml`. The rest of the sensor is not built yet.
+`signoff/tsens.toml`. The trim reference `tsens_trimref` (string, mux and the VbREF driver
+`tsens_refdriver`) and the bias `tsens_bias` are laid out with their rows on the extracted
+views too (`doc/trimref.rst`). The canceler and the top level are not built yet.
 `signoff/pending` lists every row, cell, primitive and fault not built or not met,
 and `signoff run signoff/tsens.toml` ends `SIGNOFF OPEN` until the list is empty.
 
