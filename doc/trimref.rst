@@ -127,3 +127,123 @@ its bit. ``sel`` reaches the driver's IN on met4 in about 22 um and touches noth
    * - tsens_bias
      - 58.47 x 33.15 um, 1938 um2
      - 2
+
+Rows
+----
+
+``signoff/tsens.toml`` runs ``benches/trimref.py`` on the extracted views at tt, ss with
+resistors and capacitors high, ff with both low, sf and fs, at 1.2 V. The figures are those
+of the run of ``signoff run signoff/tsens.toml`` that ended on 2026-12-24 at 17:09 UTC on
+commit beec58a.
+
+The trim reference's bench sets the code with ideal bit sources, feeds IB 0.5 uA from an
+ideal source and loads VbREF with Rg into the summing node at 0.85 V and 0.2 pF. Rg is one
+ideal resistor of the card's nominal value for five units, because through the kit's
+res_xhigh_po model the operating points stepped onto false points. The step limits are the
+specification's 0.5 C and 0.1 C at VOUT, through the design slope of 4.047 mV/C and the
+chain's 2.39 V/V from VbREF to VOUT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figures
+   * - ``trimref_step_max``, ``trimref_step_min``
+     - 0.8466 mV, 0.1693 mV
+     - 0.7984 to 0.8047 mV
+   * - ``trimref_monotonic``
+     - every step rises
+     - met at every corner
+   * - ``trimref_error_code0``, ``16``, ``31``, VbREF minus the ideal tap
+     - within 1 mV, the plan's op-amp input difference
+     - -0.116 to +0.059 mV
+   * - ``trimref_mux_leakage``, at 125 C
+     - 0.08 mV, a tenth of a step
+     - 7.9 uV at most (fs)
+   * - ``trimref_vcm``
+     - 0.600 V within 2 mV
+     - 0.6000 to 0.6001 V
+   * - ``trimref_string_sigma``, 40 samples
+     - 1.84 mV, the chain study's lines for the string's pieces
+     - 1.606 mV
+   * - ``trimref_supply_current``, less Rg's
+     - 13.4 uA, the plan's op-amp, follower and string
+     - 11.77 to 12.99 uA
+   * - ``refdriver_loop_gain``, -40, 27, 125 C, taps 0, 16, 31
+     - 60 dB
+     - 89.6 to 98.1 dB
+   * - ``refdriver_phase_margin``
+     - 60 degrees
+     - 69.4 (ff, 125 C, tap 31) to 92.3 degrees
+   * - ``refdriver_pole_ratio``, source pole over crossover
+     - 3
+     - 3.84 (ss, -40 C, tap 0) to 8.28
+   * - ``refdriver_gate_low``, ``refdriver_gate_high``
+     - 0.20 to 1.00 V
+     - 0.611 (sf, 125 C) to 0.977 V (fs, -40 C)
+   * - ``refdriver_gate_low_supply``, fs, -40 C, 1.14 V
+     - 1.00 V
+     - 0.920 V
+   * - ``refdriver_supply_current``, less Rg's
+     - 11 uA, the plan's op-amp and follower
+     - 9.69 to 10.15 uA
+   * - ``bias_start``, -40 C, 50 us after a 10 us ramp
+     - 0.25 uA
+     - 0.341 (ss) to 0.488 uA
+   * - ``bias_ripple``, ``bias_startup_released``
+     - 5 nA, 0.1 V
+     - 3.6 fA at most, ``su`` 0.006 to 0.017 V
+   * - ``bias_current_low``, ``bias_current_high``, 27 C
+     - 0.35 to 0.65 uA
+     - 0.415 (ss) to 0.585 uA (ff)
+   * - ``bias_supply_current``, less the outputs'
+     - 2 uA, the plan's
+     - 1.04 to 1.57 uA
+
+The driver's loop is opened in a copy of its netlist in which the op-amp's minus-input
+gates move to a port of their own. Their capacitance at the operating point, about 2 pF,
+is put back on VbREF before the AC run, so the follower's source pole sees it. The summing
+node follows VP, from 0.95 V at -40 C to 0.75 V at 125 C; behind it the canceler's loop is a
+voltage source here. The follower's source pole is its gm over that capacitance and the
+0.2 pF of wiring, and the row holds it at least 3.84 times above the crossover.
+
+Mismatch
+--------
+
+From the same run's 40 samples at tt, against the hand values of ``javrin.trimref``'s
+``hand_sigmas`` (the kit's 4.64 % um on each segment's body, with each segment's share of
+the tap's ratio):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 40 samples, extracted
+     - By hand
+   * - sigma of tap 16's ratio to VDD
+     - 0.0721 %
+     - 0.0766 %
+   * - sigma of VCM
+     - 0.754 mV
+     - 0.787 mV
+   * - sigma at VOUT, 3.42 VCM - 2.39 tap 16
+     - 1.606 mV
+     - 1.838 mV
+
+The hand value leaves out the contact heads, whose mismatch the kit does not model. A
+review ran 600 samples of the schematic and read 1.861 mV at VOUT, at the 1.84 mV line
+(``doc/design_review.rst``, R8), so this row may miss on other seeds.
+
+Crossings
+---------
+
+The three benches ran once outside CI with ``signoff sim`` on the extracted views at ss
+and -40 C, and at ff, 125 C and 1.14 V, from 17:05 to 17:07 UTC. At ss and -40 C every row
+holds once the codes bench draws Rg ideal: the first run, with Rg as kit units, stepped onto
+a false operating point and was refused. At ff, 125 C and 1.14 V every row of the driver
+and the string's steps, errors and leakage hold; VCM reads 0.570 V, half of the 1.14 V
+supply as designed, against a window stated at 1.2 V; the trim reference draws 13.61 uA and
+the bias gives 0.746 uA at 125 C, against rows stated at 27 C. At ss and -40 C the bias
+gives 0.341 uA, under the 27 C row's 0.35 uA. The bias's current rises with temperature by
+design (its gm stays about constant), so the 27 C rows are not expected to hold there.
