@@ -49,7 +49,7 @@ def string(chain_path: Path = Path("design/chain.toml")) -> dict:
         chain = tomllib.loads(chain_path.read_text())
         return {"tap0": float(chain["string"]["tap0_ratio"]),
                 "tap31": float(chain["string"]["tap31_ratio"]),
-                "vcm": float(chain["string"]["vcm_ratio"]), "chain": chain}
+                "vcm": float(chain["string"]["vcm_ratio"])}
     except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         raise BenchError(f"cannot read the string from {chain_path}: {error}") from None
 
