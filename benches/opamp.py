@@ -6,8 +6,9 @@ import numpy as np
 
 from javrin import netlist, opamp
 from javrin.devices.resistor import Segment, resistance
-from javrin.loop import BenchError, head, loop_figures, need, open_copy, read_loop, read_table
-from javrin.spice import SpiceError, simulate
+from javrin.loop import (BenchError, head, loop_figures, need, open_copy, read_loop, read_table,
+                         report, supplies)
+from javrin.spice import simulate
 
 USAGE = ("usage: opamp.py open|loop NETWORK|range|offset|transfer|step CELL\n"
          "  NETWORK is buffer, canceler or driver; loop reads its level from SIGNOFF_LEVEL")
@@ -45,9 +46,6 @@ STEP = (0.62, 0.98)
 STEP_TIME = 20e-6
 LAST_PART = 0.2
 OPEN_BUFFER = "tsens_buffer_open"
-# inner nodes near their typical levels, the zero resistor's two ends alike
-INNER_GUESS = {"x1": 0.85, "x2": 0.85, "y1": 0.5, "y2": 0.5, opamp.ZERO_NODE: 0.5, "tail": 0.35,
-               "vbp": 0.4, "vbc": 0.25, "vbo": 0.65}
 
 
 def ports_for(cell: str) -> dict:
@@ -110,13 +108,8 @@ def nodeset(guess: dict) -> str:
     whose value follows the voltage across it, out of range. The zero resistor carries no DC
     current, so its ends start level with each other."""
     nodes = dict(guess)
-    nodes.update({f"xdut.{net}": value for net, value in INNER_GUESS.items()})
+    nodes.update({f"xdut.{net}": value for net, value in opamp.INNER_GUESS.items()})
     return ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in nodes.items())
-
-
-def supplies(vdd: float, bias: float) -> list[str]:
-    # IB comes from its own source, so the supply current is the op-amp's alone
-    return [f"Vdd vdd 0 {vdd!r}", "Vib vib 0 1.2", f"Iib vib ib {bias!r}"]
 
 
 def loop_deck(env: dict, kind: str, level: float) -> str:
@@ -429,17 +422,7 @@ def main(argv: list[str]) -> int:
     if cell not in opamp.CELLS:
         print(f"error: no bench for cell {cell}; known: {', '.join(opamp.CELLS)}", file=sys.stderr)
         return 2
-    try:
-        figures = measure(what, cell, kind)
-    except (KeyError, ValueError, OSError, netlist.NetlistError, opamp.OpampError) as error:
-        print(f"error: bad argument, environment, design or netlist: {error}", file=sys.stderr)
-        return 2
-    except (SpiceError, BenchError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(lambda: measure(what, cell, kind))
 
 
 if __name__ == "__main__":

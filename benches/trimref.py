@@ -8,8 +8,8 @@ import numpy as np
 from javrin import netlist, opamp, trimref
 from javrin.devices.resistor import Segment, resistance
 from javrin.loop import (BenchError, head, loop_figures, need, open_copy, read_loop,
-                         read_table)
-from javrin.spice import SpiceError, simulate
+                         read_table, report, supplies)
+from javrin.spice import simulate
 
 USAGE = ("usage: trimref.py codes|string|driver|bias CELL\n"
          "  driver reads its tap ratio from SIGNOFF_LEVEL")
@@ -31,9 +31,6 @@ WIRE_FARADS = 0.2e-12
 OFF_POINT = 2e-3
 OPEN_DRIVER = "tsens_refdriver_open"
 PROBE_CODES = (0, 16, 31)
-# the op-amp's inner nodes near their typical levels (benches/opamp.py)
-INNER_GUESS = {"x1": 0.85, "x2": 0.85, "y1": 0.5, "y2": 0.5, "cz": 0.5, "tail": 0.35,
-               "vbp": 0.4, "vbc": 0.25, "vbo": 0.65}
 # the bias's outputs each feed an op-amp's IB diode, drawn here as that diode
 LOAD = "sky130_fd_pr__nfet_01v8_lvt L=2 W=10 nf=1 m=1"
 LOAD_FINGERS = 2
@@ -58,11 +55,6 @@ def ideal(taps: dict, code: int) -> float:
     return taps["tap0"] + (taps["tap31"] - taps["tap0"]) * code / (trimref.CODES - 1)
 
 
-def supplies(vdd: float, bias: float) -> list[str]:
-    # IB comes from its own source, so the supply current is the cell's alone
-    return [f"Vdd vdd 0 {vdd!r}", "Vib vib 0 1.2", f"Iib vib ib {bias!r}"]
-
-
 def codes_deck(env: dict, design: dict, codes: range) -> str:
     order = env["order"]
     vdd = env["vdd"]
@@ -81,7 +73,8 @@ def codes_deck(env: dict, design: dict, codes: range) -> str:
     middle = ideal(design, 16) * vdd
     guess.update({"vcm": design["vcm"] * vdd, "vbref": middle,
                   f"xdut.{trimref.SELECTED}": middle, f"xdut.D{trimref.GATE}": middle - 0.12})
-    guess.update({f"xdut.D{trimref.PREFIX}{net}": value for net, value in INNER_GUESS.items()})
+    guess.update({f"xdut.D{trimref.PREFIX}{net}": value
+                  for net, value in opamp.INNER_GUESS.items()})
     lines.append(".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in guess.items()))
     lines += [".control", "set appendwrite"]
     for code in codes:
@@ -291,17 +284,7 @@ def main(argv: list[str]) -> int:
     if len(argv) != 2 or argv[0] not in MEASURES or argv[1] != MEASURES[argv[0]]:
         print(USAGE, file=sys.stderr)
         return 2
-    try:
-        figures = measure(argv[0])
-    except (KeyError, ValueError, OSError, netlist.NetlistError, opamp.OpampError) as error:
-        print(f"error: bad argument, environment, design or netlist: {error}", file=sys.stderr)
-        return 2
-    except (SpiceError, BenchError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(lambda: measure(argv[0]))
 
 
 if __name__ == "__main__":

@@ -49,8 +49,8 @@ VSS:
      - 2 x 1.41 / 32.695
      - tap 31, VDD
 
-The string takes 2.4 uA. VCM sits at 0.500 of VDD and taps 0 and 31 at 0.7868 and
-0.8075, a step of 0.80 mV at 1.2 V, which the canceler turns into 1.92 mV at VOUT, the
+By the card the string takes 2.4 uA. VCM sits at 0.500 of VDD and taps 0 and 31 at 0.7868
+and 0.8075, a step of 0.80 mV at 1.2 V, which the canceler turns into 1.92 mV at VOUT, the
 design LSB of 0.48 C at 4.05 mV/C.
 
 Mux
@@ -63,7 +63,8 @@ and the one to the upper child on its inverse from a bit inverter (pfet W 0.84, 
 W 0.42 um). The taps sit near 0.95 V, where an nfet switch with its gate at VDD would barely
 conduct. ``sel`` drives only the driver's input gates, so the mux carries no current. With
 L 0.35 um the off switches' leakage at 125 C moved ``sel`` by up to 0.33 mV at fs on the
-schematic, four tenths of a step; at L 1.0 um it is 7 uV.
+schematic (``benches/trimref.py codes`` at 16:25 UTC, before the switches were made
+longer), four tenths of a step; at L 1.0 um the extracted rows below read 7.9 uV.
 
 VbREF driver
 ------------
@@ -82,8 +83,8 @@ Bias
 ----
 
 A beta multiplier in weak inversion: MN1 (W 10, L 2 um) and eight such fingers MN2 over six
-res_xhigh_po units (W 1.41, L 15.2 um, about 136 kOhm) set ``n V_T ln 8 / R``, about
-0.49 uA at tt and 27 C, mirrored by pfets (W 2, L 10 um) into IB1 to IB4. The current
+res_xhigh_po units (W 1.41, L 15.2 um, about 136 kOhm) set ``n V_T ln 8 / R``, 0.487
+uA at tt and 27 C in the run of the rows below, mirrored by pfets (W 2, L 10 um) into IB1 to IB4. The current
 rises with temperature, which keeps the op-amps' weak-inversion gm nearly constant. A
 start-up pfet (W 0.42, L 20 um, gate on VSS) lifts node ``su`` while MN1 carries no
 current, and ``su`` pulls the pfets' gate down through MSK. Once MN1 conducts, MSN (two

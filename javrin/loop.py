@@ -1,8 +1,11 @@
+import sys
+from collections.abc import Callable
 from pathlib import Path
 
 import numpy as np
 
-from javrin import netlist
+from javrin import netlist, opamp
+from javrin.spice import SpiceError
 
 
 class BenchError(RuntimeError):
@@ -100,3 +103,24 @@ def need(result, name: str) -> float:
     if name not in result.values:
         raise BenchError(f"{result.folder}: no {name} printed")
     return result.values[name]
+
+
+def supplies(vdd: float, bias: float) -> list[str]:
+    # IB comes from its own source, so the supply current is the cell's alone
+    return [f"Vdd vdd 0 {vdd!r}", "Vib vib 0 1.2", f"Iib vib ib {bias!r}"]
+
+
+def report(measure: Callable[[], dict]) -> int:
+    """Print a bench's figures as name = value, or its error with 2 for a bad call and 1 for a
+    failed run."""
+    try:
+        figures = measure()
+    except (KeyError, ValueError, OSError, netlist.NetlistError, opamp.OpampError) as error:
+        print(f"error: bad argument, environment, design or netlist: {error}", file=sys.stderr)
+        return 2
+    except (SpiceError, BenchError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -45,6 +45,10 @@ TOPOLOGY = {
 TWINS = {"M2": "M1", "MN2": "MN1", "MP2": "MP1", "MC2": "MC1"}
 # the Miller capacitor's met3 plate sits on OUT, and RZ joins its met4 plate to y1
 ZERO_NODE = "cz"
+# inner nodes near their typical levels, a first guess for the benches' operating points;
+# the zero resistor's two ends alike, because it carries no DC current
+INNER_GUESS = {"x1": 0.85, "x2": 0.85, "y1": 0.5, "y2": 0.5, ZERO_NODE: 0.5, "tail": 0.35,
+               "vbp": 0.4, "vbc": 0.25, "vbo": 0.65}
 
 
 class OpampError(ValueError):
