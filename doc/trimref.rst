@@ -63,8 +63,8 @@ and the one to the upper child on its inverse from a bit inverter (pfet W 0.84, 
 W 0.42 um). The taps sit near 0.95 V, where an nfet switch with its gate at VDD would barely
 conduct. ``sel`` drives only the driver's input gates, so the mux carries no current. With
 L 0.35 um the off switches' leakage at 125 C moved ``sel`` by up to 0.33 mV at fs on the
-schematic (``benches/trimref.py codes`` at 16:25 UTC, before the switches were made
-longer), four tenths of a step; at L 1.0 um the extracted rows below read 7.9 uV.
+schematic (``signoff sim signoff/tsens.toml trimref_codes --schematic``, run on
+2026-12-24 before the switches were made longer), four tenths of a step; at L 1.0 um the extracted rows below read 7.9 uV.
 
 VbREF driver
 ------------
