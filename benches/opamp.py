@@ -20,7 +20,7 @@ UNIT = "sky130_fd_pr__res_xhigh_po_1p41 L=15.2 mult=1 m=1"
 UNIT_SEGMENT = Segment(1.41, 15.2)
 UNITS = {"ra": 9, "rb": 2, "rf": 12, "rg": 5}
 K = UNITS["rf"] / UNITS["rg"]
-VBREF = 0.959
+VBREF = 0.954
 # the far ends of the loads: the other buffer's output and the canceler's summing node
 FAR_END = 0.80
 SUMMING_NODE = 0.85

@@ -9,9 +9,18 @@ writes both GDS files, and ``make gds`` runs it.
 Floorplan
 ---------
 
-The nfets sit in rows from the bottom (MN4, MN5, MN3), each drawn by
-``javrin.devices.mos`` with its fingers in one row, a dummy at each end and its own body
-tie. MP3 and MP4 are one mirror (``javrin.composites.mirror``) of shared-diffusion
+The nfets sit in rows from the bottom (MN4, MN5, MN3), each row drawn by
+``javrin.devices.mos`` with a dummy at each end and its own body tie. A device whose one
+row would be wider than 75 um is folded into the fewest rows of equal fingers. A series
+level of an nfet (``XMN3S1_*`` in the netlist, device MN3S1) is a device of its own. Its
+drain is the source of the device above it, it repeats that device's W, L and fingers,
+and its rows are placed directly below. The rows of a device and its series levels are
+0.175 um apart, so the tie above is as far from the poly straps below as from its own
+row. Other rows are 1.2 um apart.
+In tsens_calcell_b, MN3 and MN3S1 each have 12 fingers of W 0.42 um and L 8 um in two rows
+of six, and the cell is drawn 83.65 by 62.37 um inside its slot of 83.65 by 63.35 um.
+
+MP3 and MP4 are one mirror (``javrin.composites.mirror``) of shared-diffusion
 fingers, MP3 the diode. Each letter of its pattern is one drain column of two fingers:
 
 .. list-table::
@@ -29,7 +38,9 @@ fingers, MP3 the diode. Each letter of its pattern is one drain column of two fi
 
 A p-tap ring on VSS closes around the nfets and an n-well ring on VDD around the mirror
 (``javrin.composites.rings``); the n-well ring's well covers the mirror. Every net has a
-vertical met3 trunk right of the rows, inside both rings. Each device port runs right on
+vertical met3 trunk right of the rows, inside both rings. The net between two series
+levels (mn3_s1) has its trunk just right of the stack's rows, left of the others, so it
+adds no width where the mirror is the wider row. Each device port runs right on
 its own layer (met1 or met2) to its net's trunk and rises to met3 through a via stack.
 The mirror's ports are met3 straps beside its rows, and each reaches its trunk on a met4
 track of its own. The VSS and VDD trunks meet their rings' met1 where they cross the
@@ -42,9 +53,12 @@ Sign-off
 Magic), LVS (Magic and netgen; the layout's dummies are dropped as shorted devices) and
 extraction, and runs the cells' rows on the extracted netlists. ``make ringcheck`` runs
 ``python -m javrin.ringcheck`` on both, which must print both rings of each cell closed.
-The chain study resized the mirrors (``doc/sizing.rst``, resized by the chain study). In
-the run of ``signoff run -j 8 signoff/tsens.toml`` that ended on 2026-12-24 at 10:26 UTC, on commit
-a2ccda7 with the resized cells not yet committed:
+The chain study resized the mirrors, and the offset and area plan grew cell B's MN3 to
+four times its gate area in two series levels (``doc/sizing.rst``). In the run of
+``signoff run -j 8 signoff/tsens.toml`` that ended on 2026-12-24 at 21:01 UTC, on commit
+363777f with the series MN3 not yet committed, and in the run of
+``signoff run -j 8 signoff/tsens.toml --seed 4242 --only spec`` that ended at 20:56 UTC on
+the same tree with the old slope window of cell B:
 
 .. list-table::
    :header-rows: 1
@@ -54,25 +68,29 @@ a2ccda7 with the resized cells not yet committed:
      - tsens_calcell_b
    * - slope over the five corners
      - -1.459 to -1.383 mV/C
-     - -1.166 to -1.076 mV/C
+     - -1.198 to -1.113 mV/C (limit within 5 % of -1.1623, met)
    * - OUT over corners and temperatures
-     - 0.613 to 0.901 V
-     - 0.756 to 0.985 V
+     - 0.613 to 0.902 V
+     - 0.749 to 0.983 V
    * - V_SD of MP4 at -40 C, least
      - 0.298 V
-     - 0.215 V
-   * - sigma of OUT at 27 C, 40 samples
-     - 1.25 mV (limit 1.32, met)
-     - 1.48 mV (limit 0.97, unmet)
+     - 0.217 V
+   * - sigma of OUT at 27 C, 40 samples, signoff's seeds
+     - 1.249 mV (limit 1.317, met)
+     - 1.228 mV (limit 0.965, unmet)
+   * - the same at seed 4242
+     - 1.576 mV (unmet)
+     - 1.219 mV (unmet)
    * - area with rings
      - 3859 um2
-     - 4567 um2
+     - 5217 um2
 
-The slopes, windows and V_SD on the extracted view agree with the schematic's within
-0.02 %, because the cells carry microamps. The extracted and schematic views draw
-mismatch in different instance orders, so their sigma is compared as a whole and never
-sample by sample. Cell B's sigma row is unmet and stands on the pending list. The plan's
-budget now gives each cell about 4700 um2 as laid out, which both meet.
+The slopes, windows and V_SD on the extracted view agree with the schematic's
+(``design/sizing.toml``) within 0.02 %, because the cells carry microamps. The extracted
+and schematic views draw mismatch in different instance orders, so their sigma is compared
+as a whole and never sample by sample. Cell B's sigma row is unmet on both seed sets and
+cell A's misses at seed 4242, so both stand on the pending list with both figures. Cell B
+fits its slot of 5300 um2 (``doc/floorplan.rst``).
 
 The fault broken_guard_ring
 ---------------------------

@@ -678,8 +678,9 @@ Found in the chain study
    * - Over 1102248 options inside 30000 um2 none closes the trim-range rule on the whole
        chain. The best of three simulated attempts misses it by 0.64 codes at ss.
      - Sigma at VOUT must fall from 6.12 to 5.71 mV; cell B's line (3.79 mV) is the one to
-       shrink, with MN3 of B folded into two rows at twice its gate area.
-     - ``design/chain.toml`` (rule, attempts), ``unbuilt:case:reach_with_mismatch``.
+       shrink. It was shrunk with MN3 of B at four times its gate area in two series
+       levels, not at twice in a wider row (fourth round, A1).
+     - ``design/chain.toml`` (rule, attempts 1 to 5), ``unbuilt:case:reach_with_mismatch``.
    * - The chain's sigma over 40 samples exceeds the hand sum of the offset table by 6 to
        12 % for the chosen design and by 31 % for the present cells.
      - The search's hand margins read about one code high. The 31 % is more than the
@@ -917,3 +918,109 @@ who ran ngspice probes on the schematic netlists. The findings and what changed:
      - The copy is the placed ``tsens_refdriver`` cell; LVS compares the flat devices.
        ``trimref_codes`` runs the whole extracted cell at every code. The loop rows run on
        the driver alone.
+
+Fourth review round
+-------------------
+
+The offset and area plan (an offset target for each op-amp by its gain to VOUT, cell B's
+MN3 grown, a design LSB of 0.49 C and the top level planned as slots) was reviewed with
+the project's figures and ngspice probes. The findings and what covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - #
+     - Failing case
+     - Covered by
+   * - A1
+     - MN3 grown at the same W / L but wider (0.84 / 16, four times the area) moved the
+       cells' shifts at 27 C from +6.2 / -9.6 and +1.1 / -4.4 mV (ss / ff) to +16.6 / -18.4
+       and +12.4 / -14.1 mV, because the kit scales each instance's corner shift with its
+       W; the ss-ff spread at VOUT grew to 95 mV, beyond the trim range (probe).
+     - ``python -m javrin.sizing resize`` grows a device only by instances of its own W
+       and L and refuses any other resize (``tests/test_sizing.py``, growth cases). B's
+       MN3 is 0.42 / 8 x 12 in two series levels, with shifts of +1.50 / -4.50 mV
+       (``design/sizing.toml``). The factor was chosen on the chain by the rule at ss and
+       ff (``design/chain.toml``, ``cell_b_candidate``), and the chain's reach run at ss and
+       ff (attempts 4 and 5) includes the new shifts.
+   * - A2
+     - The plan carried cell B at 0.89 mV, one 40-sample draw, while its hand value is
+       1.23 mV, which left 0.22 code of margin against the 0.5 planned.
+     - The allocation carries both cells at their hand values (1.61 and 1.37 mV; the
+       project's hand value for the series stack is higher than the review's 1.23). The
+       design LSB is 0.49 C (steps of 0.485 to 0.488 C at five corners on the chain).
+       Attempt 4, allocated for 0.5 code, left 0.44 code at ss on the chain's own samples;
+       attempt 5, allocated for 0.65 code, leaves 0.64 (``doc/chain.rst``, rule). The
+       trim bench's steps at five corners are not built yet (``tsens:spec:trim_step``).
+   * - A3
+     - The cells' slots sat under the drawn cells, so MN5 and MN4 would have had to halve,
+       moving the shifts by 1.4 codes a side and the margin to about -0.9 codes.
+     - MN5 and MN4 stay as drawn, cell A keeps its 3859 um2 slot, and B's slot (5300 um2)
+       holds B drawn at 83.65 x 62.37 um. ``tests/test_floorplan.py`` fails on any drawn
+       block that overflows its slot and is not listed under ``unbuilt:slot:``.
+
+The review's lesser points: the canceler's loop gain at its slot (60.4 dB at ff, 125 C and
+VOUT 1.00 V on the schematic) is held by its loop-gain row, which the op-amps' redraw must
+keep. The rough transistor-level chain's code_ideal and current, and the top level's
+operating point (1123 iterations from scratch, 7 with a nodeset), belong to the top-level
+benches, which are not built yet. The string's line of 1.86 mV above its 1.84 mV row stands
+as ``trimref_string_sigma`` (1.715 mV on signoff's seeds in the run of 2026-12-24
+21:0x UTC). A smaller first-stage current changes the constant behind ``M = 390 /
+sigma^2``; the allocation takes each op-amp's constant from ``python -m javrin.opamp
+hand`` (380 and 408 mV2 um2 today), and a redrawn op-amp must give its own. Cells with a
+wider MN3 drew 2.0 uA against 1.7; the series stack draws 1.65 uA (``design/sizing.toml``).
+
+Found while repairing the offset and area plan
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Found
+     - Consequence
+     - Covered by
+   * - The hand value of the series stack (1.37 mV) is 18 % above 200 schematic samples
+       (1.16 mV); the hand formula applies the top level's gm / I to both levels' area.
+     - The allocation carries B 0.6 mV high at VOUT, which costs op-amp area, not
+       margin.
+     - ``doc/sizing.rst`` (cell B's MN3 in series); not changed.
+   * - calcell_a_sigma is met on signoff's seeds (1.249 mV) and misses at seed 4242
+       (1.576 mV) against 1.317 mV; cell B reads 1.228 and 1.219 mV against 0.965 mV.
+     - Cell A's row stands on one draw; B's is unmet on both.
+     - ``unbuilt:case:calcell_a_sigma_seed`` and ``tsens:spec:calcell_b_sigma``.
+   * - The chain's op-amp part read 6 % above its hand lines over 40 draws in attempt 4,
+       which left 0.44 code at ss.
+     - Attempt 5 allocates for 0.65 code; the four op-amps' matched area rose from 2900 to
+       3222 um2 and their slots by 2.7 times that growth.
+     - ``design/chain.toml`` (attempts), ``doc/floorplan.rst``.
+   * - With the grown slots the box is 29764 um2 and its channels 1247 um2, short of the
+       plan's 1300 um2 for routing before any packing loss.
+     - The top level's routing must fit over the blocks in met3 and met4 or a slot must
+       shrink.
+     - Not covered yet; the top-level layout decides (``tsens:spec:core_area``).
+   * - One trim unit at 3 sigma of its 2.04 % body mismatch makes a 0.518 C step at ff.
+     - No row judges a step's spread.
+     - ``unbuilt:case:unit_step_mismatch``.
+   * - Cell B's slope at the new sizes is -1.162 mV/C, and at sf it reads -1.198 mV/C,
+       outside the row's old window about -1.127 mV/C.
+     - ``calcell_b_slope`` is centred on the design's slope again, within 5 % of
+       -1.1623 mV/C, so its upper bound is tighter and its lower one wider than before.
+     - ``signoff/tsens.toml`` (calcell_b_slope).
+   * - The driver's rows ran at the old taps (VbREF 0.944 to 0.969 V, tap ratios 0.7868 to
+       0.8075); the new string puts them at 0.939 to 0.965 V (0.7822 to 0.8038).
+     - The driver and canceler rows run at the new levels, and the op-amp bench's VbREF is
+       0.954 V.
+     - ``signoff/tsens.toml`` (driver and refdriver rows).
+   * - ``trimref_step_max`` keeps its 0.8466 mV, 0.5 C at the old slope of 4.05 mV/C; at
+       4.14 mV/C 0.5 C is 0.866 mV.
+     - The row is tighter than the 0.5 C it names; the step reads 0.843 mV at ff.
+     - ``signoff/tsens.toml`` (trimref_step_max), not changed.
+   * - ``javrin.floorplan`` measures whole cells, so the trim reference is measured with
+       its driver and both driver slots with the whole ``tsens_refdriver``; a generator's
+       crash other than ValueError, OSError or NetlistError gives a traceback rather than a
+       failed block.
+     - The listed misses double-count until the driver is drawn apart; a crash still
+       fails the test.
+     - ``unbuilt:slot:trimref``, ``unbuilt:slot:driver_follower``; named here.

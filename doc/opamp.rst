@@ -206,7 +206,12 @@ resistors and capacitors high, ff with both low, sf and fs, at 1.2 V. IB is 0.5 
 an ideal source (``design/opamp.toml``), drawn from a supply of its own, so the supply
 current is the cell's. The figures are those of the run of ``signoff run
 signoff/tsens.toml`` that ended on 2026-12-24 at 15:40 UTC, on commit 0678569 with the
-op-amp's files not yet committed.
+op-amp's files not yet committed. The string of the 0.49 C LSB later moved the canceler's
+VbREF from 0.959 to 0.954 V and the driver's levels from 0.944 to 0.969 V to 0.939 to
+0.965 V. In the run that ended at 21:01 UTC on commit 363777f with that string not yet
+committed, the rows that read them give 67.9 degrees and 62.1 dB for the canceler
+(ff, 125 C, VOUT 1.00 V) and 74.9 degrees (ff, 125 C) and 88.9 dB (fs, -40 C) for the
+driver, at VbREF 0.965 V; the table keeps the first run's figures.
 
 .. list-table::
    :header-rows: 1
@@ -299,13 +304,13 @@ kit's res_xhigh_po units (W 1.41, L 15.2 um):
      - Ra and Rb (11 units) to 0.80 V, the other buffer's output, and 0.2 pF
      - inputs 0.62, 0.80, 1.00 V
    * - canceler
-     - Rf (12 units) from OUT to the minus input, Rg (5 units) to VbREF at 0.959 V,
+     - Rf (12 units) from OUT to the minus input, Rg (5 units) to VbREF at 0.954 V,
        5 pF on OUT, 0.2 pF on the minus input
      - VOUT 0.20, 0.60, 1.00 V
    * - VbREF driver
      - the native nfet_03v3_nvt follower (three fingers of W 5, L 0.5 um) on OUT, 3 uA
        from its source, Rg (5 units) from VbREF to the summing node at 0.85 V, 0.2 pF
-     - VbREF 0.944, 0.959, 0.969 V
+     - VbREF 0.939, 0.954, 0.965 V
 
 A follower's output is its input, so the buffer and the driver run over their own inputs'
 windows, and only the canceler over VOUT of 0.20, 0.60 and 1.00 V. The buffer's load has

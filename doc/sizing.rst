@@ -91,6 +91,69 @@ four corners is poorly conditioned. The chain chooses its own weights by the tri
 rule, and those of ``design/chain.toml`` are the design's. The fault
 ptat_narrow_mp4 now tries 4, 32 and 128 fingers for MP4 of B.
 
+Cell B's MN3 in series
+----------------------
+
+MN3 of cell B was then grown to four times its gate area by
+``python -m javrin.sizing resize --mn3 tsens_calcell_b=4`` (2026-12-24 20:20 UTC, at 363777f
+with the command not yet committed). ``resize`` grows a device only by more instances of its
+own W and L. W / L is kept, so the fingers and the levels of a series stack grow by one
+whole ratio and the gate area by its square. A factor of 4 gives twelve fingers in each of
+two series levels, MN3 (drain n1) over MN3S1 (source VSS), which meet at the net mn3_s1,
+so the twelve series pairs share their middle node. A factor that is not a square, or any
+resize that would change an instance's W or L, is refused. The kit scales each instance's
+corner shift with its W, and MN3's narrow instances cancel most of the other devices'
+shifts, so a wider MN3 at four times the area (0.84 / 16) had spread ss and ff by 95 mV at
+VOUT in the review's probe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tsens_calcell_b at tt
+     - MN3 0.42 / 8 x 6
+     - MN3 0.42 / 8 x 12, two in series
+   * - slope of OUT
+     - -1.127 mV/C
+     - -1.162 mV/C
+   * - OUT at 27 C
+     - 0.891 V
+     - 0.887 V
+   * - shift at 27 C, ss / ff
+     - +1.13 / -4.36 mV
+     - +1.50 / -4.50 mV
+   * - OUT over all corners and temperatures
+     - 0.756 to 0.985 V
+     - 0.749 to 0.983 V
+   * - sigma of OUT at 27 C, by hand
+     - 1.67 mV
+     - 1.37 mV
+   * - sigma, 40 samples (seeds 1 to 40)
+     - 1.32 mV
+     - 1.34 mV
+   * - sigma, 200 samples (seeds 1 to 200)
+     - 1.56 mV
+     - 1.16 mV
+   * - gate area
+     - 1300 um2
+     - 1361 um2
+
+The 200-sample figures come from a probe outside the project's commands
+(``javrin.sizing.sweep`` at tt_mm, one operating point a seed, 2026-12-24 20:18 UTC); the
+other columns are ``design/sizing.toml``. Forty samples cannot resolve the change, whose
+hand value falls by 18 %. The hand value overstates the stack, because it applies the top
+level's gm / I to the gate area of both levels, and the lower level, near the linear
+region, moves the current less. The same probe drew twelve single instances of 0.42 / 16
+(the same area, W kept, L doubled), whose shifts at ss and ff are +1.92 and -5.03 mV, so
+the series stack keeps the cell's process shifts nearer to the drawn cell's.
+
+The factor was chosen on the chain, by the trim-range rule at ss and ff, with the plan's
+four op-amp sigmas and the cells at their hand values (``design/chain.toml``, tables
+``cell_b_candidate``): a margin of -0.28 codes at one times and +0.61 at four times. At
+both, B's output (0.749 to 0.983 V at four times) stays inside the buffers' signed-off
+common-mode range of 0.613 to 1.00 V at every corner and temperature, which a cell whose
+level moved upward would leave at fs and -40 C. Nine times, three in series, is beyond
+the plan's four times and B's slot.
+
 Every finger is one instance in the schematic. The mirror ratio is 1 in both cells.
 
 .. list-table::

@@ -40,18 +40,18 @@ VSS:
      - 6 x 2.85 / 58.415
      - VSS, VCM
    * - middle
-     - 4 x 2.85 / 50.26
+     - 4 x 2.85 / 49.435
      - VCM, tap 0
    * - trim units
-     - 31 x 5.73 / 0.86
+     - 31 x 5.73 / 0.905
      - tap k, tap k + 1
    * - top
-     - 2 x 1.41 / 32.695
+     - 2 x 1.41 / 33.32
      - tap 31, VDD
 
-By the card the string takes 2.4 uA. VCM sits at 0.500 of VDD and taps 0 and 31 at 0.7868
-and 0.8075, a step of 0.80 mV at 1.2 V, which the canceler turns into 1.92 mV at VOUT, the
-design LSB of 0.48 C at 4.05 mV/C.
+By the card the string takes 2.4 uA. VCM sits at 0.500 of VDD and taps 0 and 31 at 0.7822
+and 0.8038, a step of 0.84 mV at 1.2 V, which the canceler turns into 2.01 mV at VOUT, the
+design LSB of 0.49 C at 4.14 mV/C.
 
 Mux
 ---
@@ -64,7 +64,7 @@ W 0.42 um). The taps sit near 0.95 V, where an nfet switch with its gate at VDD 
 conduct. ``sel`` drives only the driver's input gates, so the mux carries no current. With
 L 0.35 um the off switches' leakage at 125 C moved ``sel`` by up to 0.33 mV at fs on the
 schematic (``signoff sim signoff/tsens.toml trimref_codes --schematic``, run on
-2026-12-24 before the switches were made longer), four tenths of a step; at L 1.0 um the extracted rows below read 7.9 uV.
+2026-12-24 before the switches were made longer), four tenths of a step; at L 1.0 um the extracted rows below read 7.5 uV.
 
 VbREF driver
 ------------
@@ -134,15 +134,16 @@ Rows
 
 ``signoff/tsens.toml`` runs ``benches/trimref.py`` on the extracted views at tt, ss with
 resistors and capacitors high, ff with both low, sf and fs, at 1.2 V. The figures are those
-of the run of ``signoff run signoff/tsens.toml`` that ended on 2026-12-24 at 17:09 UTC on
-commit beec58a.
+of the run of ``signoff run -j 8 signoff/tsens.toml`` that ended on 2026-12-24 at 21:01 UTC
+on commit 363777f with the string at the 0.49 C LSB not yet committed.
 
 The trim reference's bench sets the code with ideal bit sources, feeds IB 0.5 uA from an
 ideal source and loads VbREF with Rg into the summing node at 0.85 V and 0.2 pF. Rg is one
 ideal resistor of the card's nominal value for five units, because through the kit's
 res_xhigh_po model the operating points stepped onto false points. The step limits are the
-specification's 0.5 C and 0.1 C at VOUT, through the design slope of 4.047 mV/C and the
-chain's 2.39 V/V from VbREF to VOUT.
+specification's 0.5 C and 0.1 C at VOUT, through the first study's design slope of
+4.047 mV/C and the chain's 2.39 V/V from VbREF to VOUT. At the present 4.14 mV/C the same
+0.5 C is 0.866 mV, so the step row is the tighter of the two.
 
 .. list-table::
    :header-rows: 1
@@ -152,43 +153,43 @@ chain's 2.39 V/V from VbREF to VOUT.
      - Figures
    * - ``trimref_step_max``, ``trimref_step_min``
      - 0.8466 mV, 0.1693 mV
-     - 0.7984 to 0.8047 mV
+     - 0.8363 to 0.8426 mV
    * - ``trimref_monotonic``
      - every step rises
      - met at every corner
    * - ``trimref_error_code0``, ``16``, ``31``, VbREF minus the ideal tap
      - within 1 mV, the plan's op-amp input difference
-     - -0.116 to +0.059 mV
+     - -0.114 to +0.059 mV
    * - ``trimref_mux_leakage``, at 125 C
      - 0.08 mV, a tenth of a step
-     - 7.9 uV at most (fs)
+     - 7.5 uV at most (fs)
    * - ``trimref_vcm``
      - 0.600 V within 2 mV
-     - 0.6000 to 0.6001 V
+     - 0.6001 to 0.6002 V
    * - ``trimref_string_sigma``, 40 samples
      - 1.84 mV, the chain study's lines for the string's pieces
-     - 1.606 mV
+     - 1.715 mV
    * - ``trimref_supply_current``, less Rg's
      - 13.4 uA, the plan's op-amp, follower and string
      - 11.77 to 12.99 uA
    * - ``refdriver_loop_gain``, -40, 27, 125 C, taps 0, 16, 31
      - 60 dB
-     - 89.6 to 98.1 dB
+     - 90.1 to 98.2 dB
    * - ``refdriver_phase_margin``
      - 60 degrees
-     - 69.4 (ff, 125 C, tap 31) to 92.3 degrees
+     - 69.6 (ff, 125 C, tap 31) to 92.3 degrees
    * - ``refdriver_pole_ratio``, source pole over crossover
      - 3
-     - 3.84 (ss, -40 C, tap 0) to 8.28
+     - 3.76 (ss, -40 C, tap 0) to 8.20
    * - ``refdriver_gate_low``, ``refdriver_gate_high``
      - 0.20 to 1.00 V
-     - 0.611 (sf, 125 C) to 0.977 V (fs, -40 C)
+     - 0.604 (sf, 125 C) to 0.971 V (fs, -40 C)
    * - ``refdriver_gate_low_supply``, fs, -40 C, 1.14 V
      - 1.00 V
-     - 0.920 V
+     - 0.914 V
    * - ``refdriver_supply_current``, less Rg's
      - 11 uA, the plan's op-amp and follower
-     - 9.69 to 10.15 uA
+     - 9.69 to 10.14 uA
    * - ``bias_start``, -40 C, 50 us after a 10 us ramp
      - 0.25 uA
      - 0.341 (ss) to 0.488 uA
@@ -207,7 +208,7 @@ gates move to a port of their own. Their capacitance at the operating point, abo
 is put back on VbREF before the AC run, so the follower's source pole sees it. The summing
 node follows VP, from 0.95 V at -40 C to 0.75 V at 125 C; behind it the canceler's loop is a
 voltage source here. The follower's source pole is its gm over that capacitance and the
-0.2 pF of wiring, and the row holds it at least 3.84 times above the crossover.
+0.2 pF of wiring, and the row holds it at least 3.76 times above the crossover.
 
 Mismatch
 --------
@@ -223,14 +224,14 @@ the tap's ratio):
      - 40 samples, extracted
      - By hand
    * - sigma of tap 16's ratio to VDD
-     - 0.0721 %
-     - 0.0766 %
+     - 0.0679 %
+     - 0.0770 %
    * - sigma of VCM
-     - 0.754 mV
-     - 0.787 mV
+     - 0.709 mV
+     - 0.789 mV
    * - sigma at VOUT, 3.42 VCM - 2.39 tap 16
-     - 1.606 mV
-     - 1.838 mV
+     - 1.715 mV
+     - 1.828 mV
 
 The hand value leaves out the contact heads, whose mismatch the kit does not model. A
 review ran 600 samples of the schematic and read 1.861 mV at VOUT, at the 1.84 mV line
@@ -240,7 +241,8 @@ Crossings
 ---------
 
 The three benches ran once outside CI with ``signoff sim`` on the extracted views at ss
-and -40 C, and at ff, 125 C and 1.14 V, from 17:05 to 17:07 UTC. At ss and -40 C every row
+and -40 C, and at ff, 125 C and 1.14 V, from 17:05 to 17:07 UTC, with the string of the
+0.48 C LSB (trim units of L 0.86 um); they were not run again on the present string. At ss and -40 C every row
 holds once the codes bench draws Rg ideal: the first run, with Rg as kit units, stepped onto
 a false operating point and was refused. At ff, 125 C and 1.14 V every row of the driver
 and the string's steps, errors and leakage hold; VCM reads 0.570 V, half of the 1.14 V

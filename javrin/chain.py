@@ -4,6 +4,7 @@ import json
 import math
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass, field
 from datetime import datetime, timezone
@@ -212,11 +213,7 @@ class Chain:
     counts: dict                   # ra, rb, rf, rg (noninverting) or ra, rb, rf (inverting)
     canceler_unit: Segment
     string: String
-    opamp_area: dict               # um2 a matched device, by op-amp
-
-    @property
-    def sigmas(self) -> dict:
-        return {name: opamp_sigma_mv(area) for name, area in self.opamp_area.items()}
+    sigmas: dict                   # input offset sigma in mV, by op-amp
 
 
 def opamp_source(name: str, output: str, plus: str, minus: str, offset: str) -> str:
@@ -453,6 +450,8 @@ class Targets:
     canceler_area: float = 600.0
     opamp_area: tuple = (200.0, 200.0, 200.0, 200.0)
     c0: float = 15.5
+    # sigmas in mV that replace those of opamp_area
+    opamp_sigma: tuple | None = None
 
 
 def closest_ratio(value: float, denominators) -> tuple[int, int]:
@@ -500,7 +499,8 @@ def build_chain(cells: tuple[Cell, Cell], levels: tuple[dict, dict], targets: Ta
             area *= 1.5
     else:
         raise ChainError(f"no string of up to {area:.0f} um2 gives a legal trim unit")
-    return Chain(targets.topology, cells, counts, unit, string, dict(zip(OPAMPS, targets.opamp_area)))
+    sigmas = targets.opamp_sigma or tuple(opamp_sigma_mv(area) for area in targets.opamp_area)
+    return Chain(targets.topology, cells, counts, unit, string, dict(zip(OPAMPS, sigmas)))
 
 
 def c0_codes(c0: float) -> list[int]:
@@ -554,8 +554,10 @@ def drawn_area(cell: Cell, name: str, folder: Path) -> float:
 
 
 def characterise(job) -> dict:
-    """One cell: OUT over the grid at every corner, dOUT/dVCM, sigma at OUT over SAMPLES, area."""
-    name, cell, folder = job
+    """One cell: OUT over the grid at every corner, dOUT/dVCM, sigma at OUT over SAMPLES and by
+    hand, and its drawn area unless the job says the layout is drawn elsewhere."""
+    name, cell, folder, *rest = job
+    laid_out = rest[0] if rest else True
     temps = tuple(sorted(set(GRID) | {27, VOUT_CENTRE_TEMP}))
     corners = {}
     for corner in CORNERS:
@@ -563,10 +565,13 @@ def characterise(job) -> dict:
         corners[corner] = {"temps": list(temps), "out": [float(value) for value in run.out],
                            "idd_27_ua": float(run.idd[run.at(27)] * 1e6),
                            "least_margin_v": float(min(values.min() for values in run.margin.values()))}
+        if corner == "tt":
+            hand = sizing.sigma_hand(cell, sizing.sensitivities(run, run.at(27)))
     samples = sizing.mismatch(cell, SAMPLES, FIRST_SEED, folder=folder / "mismatch")
     return {"name": name, "cell": asdict(cell), "corners": corners,
             "zeta_vcm": sizing.zeta_vcm(cell), "sigma_mv": samples["sigma_mv"],
-            "seeds": samples["seeds"], "area_um2": drawn_area(cell, name, folder / "layout")}
+            "sigma_hand_mv": hand, "seeds": samples["seeds"],
+            "area_um2": drawn_area(cell, name, folder / "layout") if laid_out else None}
 
 
 def characterise_variants(design: dict, workers: int, folder: Path) -> list[dict]:
@@ -697,18 +702,24 @@ def string_lines_mv(base: dict, lsb_c: float, string_area: float, widths: tuple,
 
 def offset_lines(a: dict, b: dict, base: dict, option: Option, string_part: dict) -> dict:
     """sigma at VOUT in mV of every offset source, the hand sum of the offset table."""
-    ga, gb, k = base["ga"], base["gb"], base["k"]
     sigma = {name: opamp_sigma_mv(area) for name, area in zip(OPAMPS, option.opamp_area)}
-    lines = {"cell_a": ga * a["sigma_mv"], "cell_b": gb * b["sigma_mv"],
-             "buffer_a": ga * sigma["buffer_a"], "buffer_b": gb * sigma["buffer_b"],
-             "canceler": (1 + k) * sigma["canceler"], "driver": k * sigma["driver"]}
+    return source_lines(a["sigma_mv"], b["sigma_mv"], sigma, base, option.wa,
+                        option.canceler_area, string_part)
+
+
+def source_lines(cell_a: float, cell_b: float, sigmas: dict, base: dict, wa: float,
+                 canceler_area: float, string_part: dict) -> dict:
+    """Each source's sigma at VOUT in mV from the cells' and op-amps' own sigmas."""
+    ga, gb, k = base["ga"], base["gb"], base["k"]
+    lines = {"cell_a": ga * cell_a, "cell_b": gb * cell_b,
+             "buffer_a": ga * sigmas["buffer_a"], "buffer_b": gb * sigmas["buffer_b"],
+             "canceler": (1 + k) * sigmas["canceler"], "driver": k * sigmas["driver"]}
     # Rf and Rg split the canceler's area as their counts, and so do Ra and Rb
-    wa = option.wa
     share_f, share_g = k / (1 + k), 1 / (1 + k)
-    ratio_fg = MISMATCH * math.sqrt(1 / (share_f * option.canceler_area / 2)
-                                    + 1 / (share_g * option.canceler_area / 2))
-    ratio_ab = MISMATCH * math.sqrt(1 / ((1 - wa) * option.canceler_area / 2)
-                                    + 1 / (wa * option.canceler_area / 2))
+    ratio_fg = MISMATCH * math.sqrt(1 / (share_f * canceler_area / 2)
+                                    + 1 / (share_g * canceler_area / 2))
+    ratio_ab = MISMATCH * math.sqrt(1 / ((1 - wa) * canceler_area / 2)
+                                    + 1 / (wa * canceler_area / 2))
     lines["rf_rg"] = abs(base["v27"] - base["vp_27"]) * ratio_fg * 1e3
     lines["ra_rb"] = (1 + k) * wa * (1 - wa) * abs(base["va_27"] - base["vb_27"]) * ratio_ab * 1e3
     return {**lines, **string_part}
@@ -783,7 +794,9 @@ def choose(options: list[Option]) -> Option:
 
 def tag(data: dict) -> str:
     cell = data["cell"]
-    return f"{data['name']} MN3 {cell['mn3']['w']}/{cell['mn3']['l']}x{cell['mn3']['fingers']} " \
+    series = cell["mn3"].get("series", 1)
+    stack = f" in {series} series" if series > 1 else ""
+    return f"{data['name']} MN3 {cell['mn3']['w']}/{cell['mn3']['l']}x{cell['mn3']['fingers']}{stack} " \
            f"MP {cell['mp3']['w']}/{cell['mp3']['l']}x{cell['mp3']['fingers']}"
 
 
@@ -1067,6 +1080,287 @@ def string_ratio(string: dict, code: float) -> float:
     return (ohms(string["bottom"]) + ohms(string["middle"]) + code * unit) / total
 
 
+# attempts from the fourth on: the committed canceler and string area, the cells as
+# sized, and each op-amp at the offset that the allocation gives it
+
+LSB_AGAIN_C = 0.49
+MARGIN_CODES = 0.5
+STRING_AGAIN = (1000.0, (2.85, 2.85, 1.41))
+# the plan's four op-amp sigmas in mV, so that cell B's sizes are compared on one footing
+PLAN_SIGMAS = {"buffer_a": 1.42, "buffer_b": 0.67, "canceler": 0.61, "driver": 0.72}
+# cell B's MN3 at these gate area factors, every instance 0.42/8
+B_FACTORS = (1.0, 4.0)
+OPAMP_CELLS = {"buffer_a": "tsens_buffer", "buffer_b": "tsens_buffer", "canceler": "tsens_opamp",
+               "driver": "tsens_opamp"}
+# the buffers' signed-off common-mode range (rows buffer_cm_low and buffer_cm_high)
+BUFFER_INPUT = (0.613, 1.0)
+FLOORPLAN_BLOCKS = {"buffer_a": "buffer_a", "buffer_b": "buffer_b", "canceler": "canceler_opamp",
+                    "driver": "driver_opamp"}
+
+
+def committed_canceler(chain_path: Path) -> dict:
+    try:
+        chain = tomllib.loads(Path(chain_path).read_text())["chain"]
+        counts = {name: int(chain[f"{name}_units"]) for name in ("ra", "rb", "rf", "rg")}
+        unit = Segment(float(chain["canceler_unit_w"]), float(chain["canceler_unit_l"]))
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise ChainError(f"cannot read the canceler from {chain_path}: {error}") from None
+    return {"counts": counts, "unit": unit, "wa": counts["rb"] / (counts["ra"] + counts["rb"]),
+            "k": counts["rf"] / counts["rg"], "area": sum(counts.values()) * unit.w * unit.l}
+
+
+def fixed_analytic(a: dict, b: dict, canceler: dict, lsb_c: float) -> dict:
+    """The analytic chain at the canceler's own gain of 1 + k."""
+    wa, k = canceler["wa"], canceler["k"]
+    slope = (1 + k) * (wa * abs(slope_of(a)) + (1 - wa) * abs(slope_of(b))) * 1e3
+    return analytic(a, b, wa, slope, lsb_c)
+
+
+def hand_table_of(a: dict, b: dict, base: dict, sigmas: dict, canceler: dict, lsb_c: float) -> tuple:
+    """The offset table by hand, the cells at their hand sigmas, and the string it assumes."""
+    string_part, string = string_lines_mv(base, lsb_c, *STRING_AGAIN)
+    lines = source_lines(a["sigma_hand_mv"], b["sigma_hand_mv"], sigmas, base, canceler["wa"],
+                         canceler["area"], string_part)
+    return lines, string
+
+
+def margin_of(base: dict, lines: dict, lsb_c: float) -> tuple[float, float]:
+    sigma_mv = math.sqrt(sum(value ** 2 for value in lines.values()))
+    sigma_code = sigma_mv * 1e-3 / abs(lsb_c * base["readout_slope"])
+    results = reach.rule({c: base["code_ideal"][c] for c in RULE_CORNERS},
+                         {c: sigma_code for c in RULE_CORNERS})
+    return reach.worst(results).margin, sigma_mv
+
+
+def gains_to_vout(base: dict) -> dict:
+    return {"buffer_a": base["ga"], "buffer_b": base["gb"], "canceler": 1 + base["k"],
+            "driver": base["k"]}
+
+
+def opamp_constants(design: Path = Path("design/opamp.toml"), netlists: Path = Path("netlists")) -> dict:
+    """sigma^2 times matched gate area (mV^2 um2) of each op-amp's cell, by hand at tt."""
+    from javrin import opamp
+    tables = opamp.hand_table(design, netlists)
+    per_cell = {cell: table["sigma_mv"] ** 2 * 2 * sum(row["area_um2"] for row in table["devices"].values())
+                for cell, table in tables.items()}
+    return {name: per_cell[OPAMP_CELLS[name]] for name in OPAMPS}
+
+
+def window_of(data: dict) -> tuple[float, float]:
+    values = [value for corner in data["corners"].values() for value in corner["out"]]
+    return min(values), max(values)
+
+
+def candidates_of_b(design: dict) -> list[tuple[float, Cell]]:
+    cell = sizing.design_cell(design, sizing.CELL_NAMES[1])
+    single = sizing.Device(cell.mn3.w, cell.mn3.l, cell.mn3.fingers // cell.mn3.series, 1)
+    start = Cell(single, cell.mp3, cell.mp4, cell.mn5, cell.mn4)
+    return [(factor, sizing.grown(start, mn3=factor)) for factor in B_FACTORS]
+
+
+def chain_again(cells: tuple, data: tuple, canceler: dict, lsb_c: float, sigmas: dict):
+    """A function of the design code that builds the chain with the canceler as committed."""
+    base = fixed_analytic(*data, canceler, lsb_c)
+    levels = tuple(levels_of(item) for item in data)
+    slope = (1 + canceler["k"]) * (canceler["wa"] * abs(slope_of(data[0]))
+                                   + (1 - canceler["wa"]) * abs(slope_of(data[1]))) * 1e3
+
+    def chain_for(c0: float) -> Chain:
+        targets = Targets("noninverting", canceler["wa"], slope, lsb_c, True, STRING_AGAIN[0],
+                          STRING_AGAIN[1], canceler["area"], c0=c0,
+                          opamp_sigma=tuple(sigmas[name] for name in OPAMPS))
+        chain = build_chain(cells, levels, targets)
+        if chain.counts != canceler["counts"] or chain.canceler_unit != canceler["unit"]:
+            raise ChainError(f"the chain's canceler {chain.counts} {chain.canceler_unit} is not the "
+                             f"committed {canceler['counts']} {canceler['unit']}")
+        return chain
+    return chain_for, base
+
+
+def again(name: str, folder: Path, workers: int, lsb_c: float = LSB_AGAIN_C,
+          margin_codes: float = MARGIN_CODES, sizing_path: Path = Path("design/sizing.toml"), chain_path: Path = Path("design/chain.toml")) -> dict:
+    """One attempt: cell B's MN3 chosen by the rule, the op-amps allocated, the chain simulated."""
+    from javrin import allocation
+    design = sizing.read_design(sizing_path)
+    canceler = committed_canceler(chain_path)
+    cell_a = sizing.design_cell(design, sizing.CELL_NAMES[0])
+    jobs = [(sizing.CELL_NAMES[0], cell_a, folder / "cells" / "a", False)]
+    jobs += [(sizing.CELL_NAMES[1], cell, folder / "cells" / f"b_{factor:g}", False)
+             for factor, cell in candidates_of_b(design)]
+    characterised = cached(folder / "cells.json", lambda: _characterise_all(jobs, workers))
+    a, candidates = characterised[0], characterised[1:]
+
+    # cell B's MN3 by the rule at ss and ff with the plan's op-amps, inside the buffers' range
+    compared = []
+    for factor, b in zip(B_FACTORS, candidates):
+        base = fixed_analytic(a, b, canceler, lsb_c)
+        lines, _ = hand_table_of(a, b, base, PLAN_SIGMAS, canceler, lsb_c)
+        margin, sigma_mv = margin_of(base, lines, lsb_c)
+        low, high = window_of(b)
+        compared.append({"factor": factor, "tag": tag(b), "margin_codes": margin, "sigma_vout_mv": sigma_mv,
+                         "code_ideal": {c: base["code_ideal"][c] for c in RULE_CORNERS},
+                         "sigma_hand_mv": b["sigma_hand_mv"], "sigma_mc_mv": b["sigma_mv"],
+                         "window_v": [low, high],
+                         "inside": BUFFER_INPUT[0] <= low and high <= BUFFER_INPUT[1]})
+    inside = [item for item in compared if item["inside"]]
+    if not inside:
+        raise ChainError("no size of cell B's MN3 keeps its output inside the buffers' range")
+    chosen = max(inside, key=lambda item: (round(item["margin_codes"], 3), -item["factor"]))
+    b = candidates[B_FACTORS.index(chosen["factor"])]
+    data = (a, b)
+    cells = tuple(sizing.cell_from(item["cell"]) for item in data)
+
+    # the chain's corners first, since the residual sets what the op-amps may take
+    chain_for, hand_base = chain_again(cells, data, canceler, lsb_c, PLAN_SIGMAS)
+    simulated = cached(folder / "corners.json", lambda: _centred_result(chain_for, lsb_c, folder, workers, hand_base))
+    c0 = simulated["c0"]
+    readout = Readout(**simulated["readout"])
+    codes = {c: simulated["corners"][c]["code_ideal"] for c in RULE_CORNERS}
+    lsb_mv = lsb_c * readout.slope * 1e3
+    allowed = allocation.allowed_sigma_mv(codes, lsb_mv, margin_codes)
+    constants = cached(folder / "constants.json", opamp_constants)
+    zero = {name: 0.0 for name in OPAMPS}
+    fixed, _ = hand_table_of(a, b, hand_base, zero, canceler, lsb_c)
+    fixed = {key: value for key, value in fixed.items() if key not in OPAMPS}
+    targets = allocation.allocate(gains_to_vout(hand_base), constants, fixed, allowed)
+    sigmas = {name: target.sigma_mv for name, target in targets.items()}
+    lines, string = hand_table_of(a, b, hand_base, sigmas, canceler, lsb_c)
+
+    chain_for, _ = chain_again(cells, data, canceler, lsb_c, sigmas)
+    chain = chain_for(c0)
+    mismatch = cached(folder / "mismatch.json",
+                      lambda: {corner: mismatch_codes(chain, corner, readout, folder / f"mc_{corner}", workers)
+                               for corner in RULE_CORNERS})
+    # the kit's devices alone at ss, to split the chain's sigma against the hand lines
+    quiet = Chain(chain.topology, chain.cells, chain.counts, chain.canceler_unit, chain.string, zero)
+    kit_only = cached(folder / "kit_ss.json",
+                      lambda: mismatch_codes(quiet, "ss", readout, folder / "kit_ss", workers))
+    sigma = {corner: reach.sigma(values) for corner, values in mismatch.items()}
+    rule = reach.rule(codes, sigma)
+    return {"name": name, "lsb_c": lsb_c, "margin_target_codes": margin_codes,
+            "canceler": {"counts": canceler["counts"], "unit": asdict(canceler["unit"]),
+                         "wa": canceler["wa"], "k": canceler["k"], "area_um2": canceler["area"]},
+            "cell_b_candidates": compared, "cell_b_factor": chosen["factor"],
+            "cells": [tag(item) for item in data],
+            "cell_data": {"a": {key: a[key] for key in ("sigma_mv", "sigma_hand_mv", "zeta_vcm")},
+                          "b": {key: b[key] for key in ("sigma_mv", "sigma_hand_mv", "zeta_vcm")}},
+            **simulated, "string": asdict(chain.string), "string_ohms": chain.string.ohms,
+            "allowed_sigma_mv": allowed, "constants": constants,
+            "targets": {name: {"gain": t.gain, "sigma_mv": t.sigma_mv, "line_mv": t.line_mv,
+                               "area_um2": t.area_um2, "constant": t.constant}
+                        for name, t in targets.items()},
+            "hand_lines_mv": lines,
+            "hand_sigma_vout_mv": math.sqrt(sum(value ** 2 for value in lines.values())),
+            "hand_kit_sigma_vout_mv": math.sqrt(sum(value ** 2 for key, value in lines.items()
+                                                    if key not in OPAMPS)),
+            "mismatch": {"codes": mismatch, "sigma_code": sigma,
+                         "sigma_vout_mv": {c: value * abs(lsb_mv) for c, value in sigma.items()},
+                         "kit_only_ss_sigma_vout_mv": reach.sigma(kit_only) * abs(lsb_mv),
+                         "rule": [asdict(item) for item in rule], "margin": reach.worst(rule).margin},
+            "supply_shift_c": cached(folder / "supply.json", lambda: supply_shift(
+                chain, readout, simulated["corners"]["tt"]["code"], folder / "supply"))}
+
+
+def _characterise_all(jobs: list, workers: int) -> list:
+    with ProcessPoolExecutor(workers) as pool:
+        return list(pool.map(characterise, jobs))
+
+
+def _centred_result(chain_for, lsb_c: float, folder: Path, workers: int, base: dict) -> dict:
+    chain, readout, corners, c0 = centred(chain_for, lsb_c, folder, workers, c0=base["c0"])
+    return {"c0": c0, "readout": asdict(readout), "corners": corners, "counts": chain.counts}
+
+
+def slot_of(floorplan: dict, name: str) -> tuple[float, float]:
+    """An op-amp's slot, width and height in um, from design/floorplan.toml."""
+    try:
+        slot = floorplan[FLOORPLAN_BLOCKS[name]]
+        width, height = float(slot["width"]), float(slot["height"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ChainError(f"no slot for {name} in the floorplan: {error}") from None
+    if not (width > 0 and height > 0):
+        raise ChainError(f"the slot of {name} is {width} x {height} um")
+    return width, height
+
+
+def again_tables(result: dict, previous: dict, floorplan: dict, others: list = ()) -> dict:
+    """design/chain.toml from an attempt of again(), with the earlier attempts carried over and
+    the others of again() recorded beside it."""
+    readout, corners, string = result["readout"], result["corners"], result["string"]
+    canceler = result["canceler"]
+    counts, k, wa = canceler["counts"], canceler["k"], canceler["wa"]
+    tables = {"run": {**result["run"], "attempt": result["name"]}}
+    tables["chain"] = {
+        "topology": "noninverting", "cells": result["cells"], "cell_b_mn3_factor": result["cell_b_factor"],
+        "gain_a": (1 + k) * wa, "gain_b": (1 + k) * (1 - wa), "k": k, "wa": wa,
+        "ra_units": counts["ra"], "rb_units": counts["rb"], "rf_units": counts["rf"],
+        "rg_units": counts["rg"], "canceler_unit_w": canceler["unit"]["w"],
+        "canceler_unit_l": canceler["unit"]["l"],
+        "slope_mv_per_c": abs(readout["slope"]) * 1e3, "c0": result["c0"],
+        "lsb_design_c": result["lsb_c"], "lsb_design_v": result["lsb_c"] * readout["slope"],
+        "v27_v": readout["v27"], "c2": readout["c2"],
+        "vbref_c0_v": VDD * string_ratio(string, result["c0"]),
+        "supply_shift_c": result["supply_shift_c"]}
+    tables["string"] = {
+        "shared": string["shared"], "ohms": result["string_ohms"],
+        "unit_w": string["unit"]["w"], "unit_l": string["unit"]["l"],
+        **{f"{name}_w": string[name]["segment"]["w"] for name in ("bottom", "middle", "top")},
+        **{f"{name}_l": string[name]["segment"]["l"] for name in ("bottom", "middle", "top")},
+        **{f"{name}_segments": string[name]["count"] for name in ("bottom", "middle", "top")},
+        "vcm_ratio": 0.5, "tap0_ratio": string_ratio(string, 0), "tap31_ratio": string_ratio(string, 31)}
+    for name in OPAMPS:
+        nodes = [corner["nodes"][name] for corner in corners.values()]
+        inputs = [values[0] for item in nodes for values in item.values()]
+        outputs = [values[1] for item in nodes for values in item.values()]
+        target = result["targets"][name]
+        width, height = slot_of(floorplan, name)
+        tables[f"opamp.{name}"] = {
+            "offset_sigma_mv": target["sigma_mv"], "matched_area_um2": target["area_um2"],
+            "gain_to_vout": target["gain"], "line_mv": target["line_mv"],
+            "hand_constant_mv2_um2": target["constant"],
+            "input_low_v": min(inputs), "input_high_v": max(inputs),
+            "output_low_v": min(outputs), "output_high_v": max(outputs),
+            "input_by_corner_v": {corner: [round(min(v[0] for v in item["nodes"][name].values()), 4),
+                                           round(max(v[0] for v in item["nodes"][name].values()), 4)]
+                                  for corner, item in corners.items()},
+            "load": LOADS[name], "slot": FLOORPLAN_BLOCKS[name], "slot_width_um": width,
+            "slot_height_um": height, "slot_area_um2": width * height}
+    tables["offset_table_mv"] = result["hand_lines_mv"]
+    mismatch = result["mismatch"]
+    tables["allocation"] = {
+        "allowed_sigma_mv": result["allowed_sigma_mv"], "margin_codes": result["margin_target_codes"],
+        "fixed_sigma_mv": math.sqrt(sum(value ** 2 for key, value in result["hand_lines_mv"].items()
+                                        if key not in OPAMPS)),
+        "matched_area_um2": sum(target["area_um2"] for target in result["targets"].values())}
+    tables["rule"] = {
+        "met": mismatch["margin"] >= 0, "margin_codes": mismatch["margin"],
+        "code_ideal": {corner: corners[corner]["code_ideal"] for corner in RULE_CORNERS},
+        "sigma_code": mismatch["sigma_code"], "sigma_vout_mv": mismatch["sigma_vout_mv"],
+        "sigma_vout_hand_mv": result["hand_sigma_vout_mv"],
+        "kit_sigma_vout_ss_mv": mismatch["kit_only_ss_sigma_vout_mv"],
+        "kit_sigma_vout_hand_mv": result["hand_kit_sigma_vout_mv"],
+        "samples": SAMPLES, "seeds": f"{FIRST_SEED} to {FIRST_SEED + SAMPLES - 1}"}
+    tables["error_after_trim_c"] = {corner: corners[corner]["error_abs_c"] for corner in CORNERS}
+    for item in result["cell_b_candidates"]:
+        tables[f"cell_b_candidate.mn3_{item['factor']:g}"] = {
+            key: item[key] for key in ("tag", "margin_codes", "sigma_vout_mv", "code_ideal",
+                                       "sigma_hand_mv", "sigma_mc_mv", "window_v", "inside")}
+    for key, value in previous.items():
+        if key == "attempt":
+            for label, attempt in value.items():
+                tables[f"attempt.{label}"] = attempt
+    for item in sorted([*others, result], key=lambda item: item["name"]):
+        tables[f"attempt.{slug(item['name'])}"] = {
+            "name": item["name"], "command": item["run"]["command"], "date": item["run"]["date"],
+            "margin_codes": item["mismatch"]["margin"],
+            "allocation_margin_codes": item["margin_target_codes"],
+            "sigma_vout_mv": item["mismatch"]["sigma_vout_mv"],
+            "sigma_vout_hand_mv": item["hand_sigma_vout_mv"],
+            "opamp_matched_area_um2": sum(target["area_um2"] for target in item["targets"].values()),
+            "cells": item["cells"], "lsb_design_c": item["lsb_c"]}
+    return tables
+
+
 LOADS = {"buffer_a": "Ra into VP, the canceler's plus input",
          "buffer_b": "Rb into VP, the canceler's plus input",
          "canceler": "Rf to its minus input, and VOUT with 5 pF",
@@ -1083,8 +1377,47 @@ def main(argv=None) -> int:
     writing = commands.add_parser("write", help="write design/chain.toml from a study")
     writing.add_argument("study", nargs="?", default=str(BUILD / "study.json"))
     writing.add_argument("--output", default="design/chain.toml")
+    trying = commands.add_parser("again", help="an attempt at the committed canceler, op-amps allocated")
+    trying.add_argument("name", help="the attempt's name, for example 'attempt 4'")
+    trying.add_argument("--workers", type=int, default=8)
+    trying.add_argument("--lsb", type=float, default=LSB_AGAIN_C)
+    trying.add_argument("--margin", type=float, default=MARGIN_CODES,
+                        help="codes of rule margin the op-amps' allocation leaves")
+    trying.add_argument("--folder", default=str(BUILD / "again"))
+    keeping = commands.add_parser("keep", help="write design/chain.toml from an attempt of again")
+    keeping.add_argument("attempt", help="the attempt's result.json")
+    keeping.add_argument("--output", default="design/chain.toml")
+    keeping.add_argument("--floorplan", default="design/floorplan.toml")
+    keeping.add_argument("--also", action="append", default=[], metavar="RESULT",
+                         help="another attempt's result.json, recorded beside the kept one")
     args = parser.parse_args(argv)
     try:
+        if args.command == "again":
+            folder = Path(args.folder) / slug(args.name)
+            result = again(args.name, folder, args.workers, args.lsb, args.margin)
+            commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                    text=True).stdout.strip() or "unknown"
+            result["run"] = {"command": f"python -m javrin.chain again '{args.name}' --lsb {args.lsb:g} "
+                                        f"--margin {args.margin:g}",
+                             "commit": commit,
+                             "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
+            (folder / "result.json").write_text(json.dumps(result, indent=1, default=str))
+            print(f"wrote {folder / 'result.json'}; MN3 of B x{result['cell_b_factor']:g}, margin "
+                  f"{result['mismatch']['margin']:.2f} codes")
+            return 0
+        if args.command == "keep":
+            result = json.loads(Path(args.attempt).read_text())
+            previous = tomllib.loads(Path(args.output).read_text()) if Path(args.output).is_file() else {}
+            floorplan = tomllib.loads(Path(args.floorplan).read_text())
+            others = [json.loads(Path(path).read_text()) for path in args.also]
+            tables = again_tables(result, previous, floorplan, others)
+            also = "".join(f" --also {path}" for path in args.also)
+            comment = (f"generated by python -m javrin.chain keep {args.attempt}{also} from the run "
+                       f"{result['run']['date']} at {result['run']['commit']}; do not edit\n"
+                       "the chain of the temperature sensor and its op-amps' targets (doc/chain.rst)")
+            Path(args.output).write_text(sizing.toml_text(tables, comment))
+            print(f"wrote {args.output}")
+            return 0
         if args.command == "run":
             result = study(Path(args.folder), args.workers)
             commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,

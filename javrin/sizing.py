@@ -45,17 +45,31 @@ class SizingError(ValueError):
 
 @dataclass(frozen=True)
 class Device:
+    """fingers in parallel, each level of a series stack alike; the levels meet at shared nets."""
     w: float
     l: float
     fingers: int
+    series: int = 1
 
     @property
     def ratio(self) -> float:
-        return self.w * self.fingers / self.l
+        return self.w * self.fingers / (self.l * self.series)
 
     @property
     def area(self) -> float:
-        return self.w * self.l * self.fingers
+        return self.w * self.l * self.fingers * self.series
+
+    @property
+    def instances(self) -> int:
+        return self.fingers * self.series
+
+
+def levels(name: str, device: Device) -> list[tuple[str, str, str]]:
+    """Each level of a device as (instance prefix, drain, source), drain side first."""
+    _, drain, _, source, _ = DEVICES[name]
+    nets = [drain] + [f"{name}_s{level}" for level in range(1, device.series)] + [source]
+    prefixes = [name] + [f"{name}s{level}" for level in range(1, device.series)]
+    return [(prefix, nets[level], nets[level + 1]) for level, prefix in enumerate(prefixes)]
 
 
 @dataclass(frozen=True)
@@ -73,6 +87,8 @@ class Cell:
         for name, device in self.devices():
             if not isinstance(device.fingers, int) or device.fingers < 1:
                 raise SizingError(f"{name}: {device.fingers} fingers")
+            if not isinstance(device.series, int) or device.series < 1:
+                raise SizingError(f"{name}: {device.series} in series")
             check(MosParams(DEVICES[name][0], device.w, device.l))
 
     @property
@@ -87,7 +103,7 @@ def drawn_area(cell: Cell) -> float:
     layout = new_layout()
     total = 0.0
     for name, device in cell.devices():
-        params = MosParams(DEVICES[name][0], device.w, device.l, device.fingers, 1)
+        params = MosParams(DEVICES[name][0], device.w, device.l, device.instances, 1)
         box = mos(layout, name, params).bbox()
         total += (box.x1 - box.x0) * (box.y1 - box.y0)
     return total
@@ -98,10 +114,11 @@ def subcircuit(cell: Cell, name: str) -> str:
     cell.check()
     lines = [f".subckt {name} {' '.join(PORTS)}"]
     for device_name, device in cell.devices():
-        model, drain, gate, source, body = DEVICES[device_name]
-        for finger in range(device.fingers):
-            lines.append(f"X{device_name}_{finger} {drain} {gate} {source} {body} "
-                         f"sky130_fd_pr__{model} L={device.l} W={device.w} nf=1")
+        model, _, gate, _, body = DEVICES[device_name]
+        for prefix, drain, source in levels(device_name, device):
+            for finger in range(device.fingers):
+                lines.append(f"X{prefix}_{finger} {drain} {gate} {source} {body} "
+                             f"sky130_fd_pr__{model} L={device.l} W={device.w} nf=1")
     lines.append(f".ends {name}")
     return "\n".join(lines)
 
@@ -352,7 +369,8 @@ def search(workers: int = 3):
 def cell_from(data: dict) -> Cell:
     try:
         return Cell(**{name: Device(float(data[name]["w"]), float(data[name]["l"]),
-                                    int(data[name]["fingers"])) for name in DEVICES})
+                                    int(data[name]["fingers"]), int(data[name].get("series", 1)))
+                       for name in DEVICES})
     except (KeyError, TypeError, ValueError) as error:
         raise SizingError(f"malformed cell sizes: {error}") from None
 
@@ -457,8 +475,38 @@ def resized(cell: Cell, mn3: float = 1.0, mirror: float = 1.0) -> Cell:
                 scale_area(cell.mp4, mirror), cell.mn5, cell.mn4)
 
 
+def grow(device: Device, factor: float) -> Device:
+    """The device at factor times its gate area by more instances of its own W and L.
+
+    W / L is kept, so fingers and series levels grow by the same whole ratio r and
+    the gate area by r squared. The kit scales each instance's corner shift with
+    its W, so a wider or longer instance would move the cell's process shifts.
+    """
+    if not (isinstance(factor, (int, float)) and math.isfinite(factor) and factor >= 1):
+        raise SizingError(f"factor {factor!r}: a gate area factor of at least 1")
+    ratio = math.sqrt(factor)
+    fingers, series = device.fingers * ratio, device.series * ratio
+    if abs(fingers - round(fingers)) > 1e-6 or abs(series - round(series)) > 1e-6:
+        raise SizingError(f"factor {factor:g} leaves {fingers:g} fingers and {series:g} in series; "
+                          f"with each instance kept the factor must be a square (4 puts two in "
+                          f"series, 9 three)")
+    return Device(device.w, device.l, round(fingers), round(series))
+
+
+def grown(cell: Cell, mn3: float = 1.0, mirror: float = 1.0) -> Cell:
+    """The cell with MN3 or the mirror grown by instances, each instance as it was."""
+    found = Cell(grow(cell.mn3, mn3), grow(cell.mp3, mirror), grow(cell.mp4, mirror),
+                 cell.mn5, cell.mn4)
+    for (name, old), (_, new) in zip(cell.devices(), found.devices()):
+        if (new.w, new.l) != (old.w, old.l):
+            raise SizingError(f"{name}: an instance of W {new.w} L {new.l} replaces W {old.w} "
+                              f"L {old.l}")
+    return found
+
+
 def with_mp4(cell: Cell, fingers: int) -> Cell:
-    return Cell(cell.mn3, cell.mp3, Device(cell.mp4.w, cell.mp4.l, fingers), cell.mn5, cell.mn4)
+    return Cell(cell.mn3, cell.mp3, Device(cell.mp4.w, cell.mp4.l, fingers, cell.mp4.series),
+                cell.mn5, cell.mn4)
 
 
 def toml_value(value) -> str:
@@ -504,16 +552,17 @@ def choose(search_path: Path, output: Path, samples: int = 40) -> dict:
 
 
 def resize(design_path: Path, output: Path, factors: dict, samples: int = 40) -> dict:
-    """The design's cells with MN3 or the mirror scaled in gate area, evaluated and written again.
+    """The design's cells with MN3 or the mirror grown in gate area, evaluated and written again.
 
-    factors maps a cell name to (mn3, mirror). The canceler table keeps the
+    factors maps a cell name to (mn3, mirror), each grown by instances of the
+    device's own W and L (grow). The canceler table keeps the
     sizing study's least-squares weights for the new cells.
     """
     design = read_design(design_path)
     cells, figures = [], []
     for name in CELL_NAMES:
         mn3, mirror = factors.get(name, (1.0, 1.0))
-        cell = resized(design_cell(design, name), mn3, mirror)
+        cell = grown(design_cell(design, name), mn3, mirror)
         cell, item = _evaluate(cell)
         if "error" in item:
             raise SizingError(f"{name}: {item['error']}")
@@ -568,6 +617,7 @@ def write_design(cells, figures, weights, sigma, run: dict, output: Path, sample
             margins = {f"{corner}_{temp}": item["corners"][corner]["margin_v"][device][temp]
                        for corner in CORNERS for temp in ("-40", "27", "125")}
             tables[f"{name}.{device}"] = {"w": size.w, "l": size.l, "fingers": size.fingers,
+                                          "series": size.series,
                                           "sensitivity": item["sensitivity"][device],
                                           "least_margin_v": min(margins.values()),
                                           "least_margin_at": min(margins, key=margins.get)}
@@ -624,11 +674,12 @@ def write_schematics(design_path: Path, folder: Path):
         cell.check()
         devices = []
         for device, size in cell.devices():
-            model, drain, gate, source, body = DEVICES[device]
-            for finger in range(size.fingers):
-                devices.append(Mos(f"{device.upper()}_{finger}", model,
-                                   {"D": drain, "G": gate, "S": source, "B": body},
-                                   size.w, size.l))
+            model, _, gate, _, body = DEVICES[device]
+            for prefix, drain, source in levels(device, size):
+                for finger in range(size.fingers):
+                    devices.append(Mos(f"{prefix.upper()}_{finger}", model,
+                                       {"D": drain, "G": gate, "S": source, "B": body},
+                                       size.w, size.l))
         note = (f"generated by python -m javrin.sizing schematics from {design_path.as_posix()}; "
                 "do not edit")
         ports = [("VDD", "inout"), ("VSS", "inout"), ("VCM", "in"), ("OUT", "out")]
@@ -645,7 +696,7 @@ def main(argv=None) -> int:
     choosing = commands.add_parser("choose", help="pick the pair and write design/sizing.toml")
     choosing.add_argument("search", nargs="?", default="build/sizing/search.json")
     choosing.add_argument("--output", default="design/sizing.toml")
-    resizing = commands.add_parser("resize", help="scale MN3 or the mirror of the design's cells")
+    resizing = commands.add_parser("resize", help="grow MN3 or the mirror of the design's cells")
     resizing.add_argument("--design", default="design/sizing.toml")
     resizing.add_argument("--output", default="design/sizing.toml")
     resizing.add_argument("--mn3", action="append", default=[], metavar="CELL=FACTOR")
@@ -675,8 +726,8 @@ def main(argv=None) -> int:
                         factor = float(value)
                     except ValueError:
                         raise SizingError(f"{entry}: {value!r} is not a number") from None
-                    if not 1.0 <= factor <= 2.0:
-                        raise SizingError(f"{entry}: a factor from 1 to 2")
+                    if not 1.0 <= factor <= 9.0:
+                        raise SizingError(f"{entry}: a factor from 1 to 9")
                     pair = list(factors.get(name, (1.0, 1.0)))
                     pair[index] = factor
                     factors[name] = tuple(pair)

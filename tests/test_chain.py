@@ -116,10 +116,84 @@ def test_scaled_device_keeps_w_over_l_and_grows_its_area(device, factor):
 
 def test_sample_offsets_follow_the_seed_and_the_sigma():
     design = chain.Chain("noninverting", (None, None), {}, Segment(1.41, 10.0), None,
-                         {name: 200.0 for name in chain.OPAMPS})
+                         {name: chain.opamp_sigma_mv(200.0) for name in chain.OPAMPS})
     first = chain.sample_offsets(design, 101)
     assert first == chain.sample_offsets(design, 101)
     assert first != chain.sample_offsets(design, 102)
     draws = [chain.sample_offsets(design, seed)["canceler"] for seed in range(1000)]
     assert np.std(draws) == pytest.approx(chain.opamp_sigma_mv(200.0) * 1e-3, rel=0.1)
     assert math.isfinite(sum(first.values()))
+
+
+# attempts at the committed canceler
+
+ROOT = __import__("pathlib").Path(__file__).resolve().parents[1]
+
+
+def test_committed_canceler_from_the_design():
+    canceler = chain.committed_canceler(ROOT / "design" / "chain.toml")
+    assert canceler["counts"] == {"ra": 9, "rb": 2, "rf": 12, "rg": 5}
+    assert canceler["wa"] == pytest.approx(2 / 11) and canceler["k"] == pytest.approx(2.4)
+    assert canceler["area"] == pytest.approx(28 * 1.41 * 15.2)
+
+
+def test_committed_canceler_missing_or_garbled(tmp_path):
+    with pytest.raises(chain.ChainError):
+        chain.committed_canceler(tmp_path / "absent.toml")
+    garbled = tmp_path / "chain.toml"
+    garbled.write_text("[chain]\nra_units = 9\nrb_units = \n")
+    with pytest.raises(chain.ChainError):
+        chain.committed_canceler(garbled)
+    garbled.write_text("[chain]\nra_units = 9\n")
+    with pytest.raises(chain.ChainError):
+        chain.committed_canceler(garbled)
+
+
+def test_cell_b_candidates_keep_every_instance():
+    design = sizing.read_design(ROOT / "design" / "sizing.toml")
+    (one, first), (four, second) = chain.candidates_of_b(design)
+    assert (one, four) == (1.0, 4.0)
+    assert (first.mn3.fingers, first.mn3.series) == (6, 1)
+    assert (second.mn3.fingers, second.mn3.series) == (12, 2)
+    assert second.mn3.w == first.mn3.w == 0.42 and second.mn3.l == first.mn3.l == 8.0
+    assert second.mp3 == first.mp3 and second.mn4 == first.mn4
+
+
+@pytest.mark.parametrize("ss, ff", [(22.0, 9.5), (21.5, 9.0)])
+def test_margin_takes_the_worse_of_ss_and_ff(ss, ff):
+    base = {"code_ideal": {"tt": 15.5, "ss": ss, "ff": ff}, "readout_slope": -0.004}
+    lines = {"one": 3.0, "two": 4.0}
+    margin, sigma = chain.margin_of(base, lines, 0.5)
+    assert sigma == pytest.approx(5.0)
+    worst = max(abs(ss - 15.5), abs(ff - 15.5))
+    assert margin == pytest.approx(15.5 - worst - 3 * 5.0 / 2.0)
+
+
+def test_gains_to_vout_of_the_summer():
+    gains = chain.gains_to_vout({"ga": 0.6, "gb": 2.8, "k": 2.4})
+    assert gains == {"buffer_a": 0.6, "buffer_b": 2.8, "canceler": pytest.approx(3.4), "driver": 2.4}
+
+
+def test_window_over_every_corner_and_temperature():
+    data = {"corners": {"tt": {"out": [0.7, 0.9]}, "fs": {"out": [0.8, 0.99]},
+                        "sf": {"out": [0.6, 0.85]}}}
+    assert chain.window_of(data) == (0.6, 0.99)
+
+
+def test_slot_of_each_op_amp():
+    floorplan = {"buffer_a": {"width": 39.5, "height": 32.86}, "canceler_opamp": {"width": 64.21,
+                                                                               "height": 63.36}}
+    assert chain.slot_of(floorplan, "buffer_a") == (39.5, 32.86)
+    assert chain.slot_of(floorplan, "canceler") == (64.21, 63.36)
+    with pytest.raises(chain.ChainError, match="driver"):
+        chain.slot_of(floorplan, "driver")
+    with pytest.raises(chain.ChainError):
+        chain.slot_of({"buffer_a": {"width": "wide", "height": 1.0}}, "buffer_a")
+    with pytest.raises(chain.ChainError):
+        chain.slot_of({"buffer_a": {"width": 0.0, "height": 1.0}}, "buffer_a")
+
+
+def test_keep_fails_on_a_missing_attempt(tmp_path):
+    assert chain.main(["keep", str(tmp_path / "absent.json"), "--output",
+                       str(tmp_path / "chain.toml")]) == 1
+    assert not (tmp_path / "chain.toml").exists()

@@ -173,15 +173,16 @@ def test_schematic_holds_the_design_sizes(name):
     cell = sizing.design_cell(sizing.read_design(DESIGN), name)
     subckt = netlist.read(ROOT / "netlists" / f"{name}.spice", name)
     for device, size in cell.devices():
-        fingers = [instance for instance in subckt.instances
-                   if instance.name.upper().startswith(f"X{device.upper()}_")]
-        assert len(fingers) == size.fingers, device
-        model, drain, gate, source, body = sizing.DEVICES[device]
-        for finger in fingers:
-            assert finger.number("w") == size.w and finger.number("l") == size.l
-            assert finger.model.endswith(model)
-            assert finger.nets == [drain, gate, source, body]
-    assert len(subckt.instances) == sum(size.fingers for _, size in cell.devices())
+        model, _, gate, _, body = sizing.DEVICES[device]
+        for prefix, drain, source in sizing.levels(device, size):
+            fingers = [instance for instance in subckt.instances
+                       if instance.name.upper().startswith(f"X{prefix.upper()}_")]
+            assert len(fingers) == size.fingers, prefix
+            for finger in fingers:
+                assert finger.number("w") == size.w and finger.number("l") == size.l
+                assert finger.model.endswith(model)
+                assert finger.nets == [drain, gate, source, body]
+    assert len(subckt.instances) == sum(size.instances for _, size in cell.devices())
 
 
 def test_missing_cell_in_design_fails():
@@ -231,9 +232,37 @@ def test_pair_sigma_weights_each_cell_by_its_own_gain(sigma_a, sigma_b):
     assert abs(weights.gains[0]) != pytest.approx(abs(weights.gains[1]))
 
 
-@pytest.mark.parametrize("argument", ["--mirror=tsens_calcell_a=2.5", "--mirror=tsens_calcell_a=0.5",
+@pytest.mark.parametrize("argument", ["--mirror=tsens_calcell_a=9.5", "--mirror=tsens_calcell_a=0.5",
+                                      "--mn3=tsens_calcell_b=2", "--mn3=tsens_calcell_b=3.9",
                                       "--mirror=nokit=1.5", "--mn3=tsens_calcell_b=many",
                                       "--mirror=tsens_calcell_a"])
 def test_resize_refuses_a_factor_or_cell_it_cannot_use(argument, tmp_path):
     assert sizing.main(["resize", argument, "--output", str(tmp_path / "out.toml")]) == 1
     assert not (tmp_path / "out.toml").exists()
+
+
+def test_growth_keeps_each_instance():
+    device = Device(0.42, 8.0, 6)
+    grown = sizing.grow(device, 4.0)
+    assert (grown.w, grown.l, grown.fingers, grown.series) == (0.42, 8.0, 12, 2)
+    assert grown.area == pytest.approx(4 * device.area)
+    assert grown.ratio == pytest.approx(device.ratio)
+    assert sizing.grow(device, 1.0) == device
+    assert sizing.grow(device, 9.0).series == 3
+
+
+@pytest.mark.parametrize("factor", [2.0, 4.01, 3.99, 0.25, float("nan")])
+def test_growth_refuses_a_factor_that_changes_an_instance(factor):
+    with pytest.raises(SizingError):
+        sizing.grow(Device(0.42, 8.0, 6), factor)
+
+
+def test_series_levels_meet_at_their_own_nets():
+    cell = Cell(Device(0.42, 8, 2, 2), Device(4, 8, 2), Device(4, 8, 2), Device(10, 4, 2),
+                Device(10, 4, 2))
+    text = sizing.subcircuit(cell, "calcell")
+    lines = [line.split() for line in text.splitlines() if line.upper().startswith("XMN3")]
+    assert [line[0] for line in lines] == ["Xmn3_0", "Xmn3_1", "Xmn3s1_0", "Xmn3s1_1"]
+    assert [line[1:5] for line in lines] == [["n1", "VCM", "mn3_s1", "VSS"]] * 2 + \
+        [["mn3_s1", "VCM", "VSS", "VSS"]] * 2
+    assert cell.mn3.ratio == pytest.approx(0.42 * 2 / 16)

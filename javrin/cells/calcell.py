@@ -1,13 +1,13 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from javrin import netlist, tech
 from javrin.composites.matched import Group
 from javrin.composites.mirror import mirror
 from javrin.composites.rings import nwell_ring, ptap_ring
 from javrin.devices import contacts
-from javrin.devices.mos import MosParams, mos
-from javrin.layout import Box, Drawing, new_drawing
+from javrin.devices.mos import TIE_GAP, MosParams, mos
+from javrin.layout import Box, Drawing, new_drawing, new_layout
 
 PORTS = ("VCM", "VDD", "VSS", "OUT")
 # trunk order, left to right
@@ -15,10 +15,16 @@ NETS = ("VSS", "VDD", "VCM", "n1", "OUT", "n2")
 PFETS = ("MP3", "MP4")
 NFETS = ("MN3", "MN5", "MN4")
 ROW_GAP = 1.2
+# rows of one series stack: the tie above keeps as far from the straps below as from its own row
+STACK_GAP = round(TIE_GAP - tech.RULES["nsdm.enclosure"], 4)
+# a device whose row would be wider is folded into rows of equal fingers
+ROW_WIDTH = 75.0
 # room for the p-tap ring, the n-well ring and its well between the groups
 GROUP_GAP = 4.5
 TRUNK_GAP = 1.0
-FINGER = re.compile(r"^X(M[NP]\d+)_\d+$", re.IGNORECASE)
+FINGER = re.compile(r"^X(M[NP]\d+(?:S\d+)?)_\d+$", re.IGNORECASE)
+# a series level: MN3S1 sits between MN3 and the source, MN3S2 below MN3S1
+LEVEL = re.compile(r"^(M[NP]\d+)S(\d+)$")
 
 
 @dataclass(frozen=True)
@@ -29,7 +35,7 @@ class Device:
 
 
 def devices(subcircuit: netlist.Subcircuit) -> dict[str, Device]:
-    """The cell's devices, each joined from its one-finger instances."""
+    """The cell's devices, each joined from its one-finger instances, and their series levels."""
     groups = {}
     for instance in subcircuit.instances:
         match = FINGER.match(instance.name)
@@ -47,11 +53,51 @@ def devices(subcircuit: netlist.Subcircuit) -> dict[str, Device]:
                 raise netlist.NetlistError(f"{finger.name}: fingers of {name} differ")
         params = MosParams(model, first.number("w"), first.number("l"), len(fingers), 1)
         found[name] = Device(name, params, dict(zip("DGSB", first.nets)))
+
+    levels = sorted(name for name in found if LEVEL.match(name))
+    expected = sorted(PFETS + NFETS + tuple(levels))
+    unknown = set(found) - set(expected)
     missing = set(PFETS + NFETS) - set(found)
-    if missing or len(found) != len(PFETS + NFETS):
+    if unknown or missing:
         raise netlist.NetlistError(f"{subcircuit.name}: devices {sorted(found)}, "
-                                   f"expected {sorted(PFETS + NFETS)}")
+                                   f"expected {sorted(PFETS + NFETS)} and series levels of nfets")
+
+    # each level hangs from the source of the one above and repeats its fingers
+    for name in levels:
+        base, depth = LEVEL.match(name).groups()
+        above = base if int(depth) == 1 else f"{base}S{int(depth) - 1}"
+        if base not in NFETS:
+            raise netlist.NetlistError(f"{name}: a series level of {base}, which is no nfet "
+                                       f"of the cell {sorted(NFETS)}")
+        if above not in found:
+            raise netlist.NetlistError(f"{name}: a series level with no {above} above it")
+        level, upper = found[name], found[above]
+        if level.nets["D"] != upper.nets["S"]:
+            raise netlist.NetlistError(f"{name}: drain {level.nets['D']} is not the source "
+                                       f"{upper.nets['S']} of {above}")
+        if level.params != upper.params:
+            raise netlist.NetlistError(f"{name}: fingers differ from those of {above}")
     return found
+
+
+def stacked(parts: dict, name: str) -> list[str]:
+    """A device and its series levels from the bottom, the deepest level first."""
+    depth = 1
+    while f"{name}S{depth}" in parts:
+        depth += 1
+    return [f"{name}S{level}" for level in range(depth - 1, 0, -1)] + [name]
+
+
+def rows(layout, name: str, device: Device) -> list[Drawing]:
+    """A device in the fewest rows of equal fingers that are no wider than ROW_WIDTH."""
+    params = device.params
+    for count in range(1, params.nf + 1):
+        if params.nf % count:
+            continue
+        row = replace(params, nf=params.nf // count)
+        if count == params.nf or mos(new_layout(), "row", row).bbox().width <= ROW_WIDTH:
+            break
+    return [mos(layout, f"{name}_{device.name.lower()}", row)] * count
 
 
 def mirror_unit(layout, name: str, parts: dict) -> tuple[Drawing, Device]:
@@ -87,27 +133,41 @@ def calcell(layout, name: str) -> Drawing:
     parts = devices(subcircuit)
     top = new_drawing(layout, name)
 
-    # rows from the bottom: the nfets, then the mirror above them
+    # rows from the bottom: the nfets, each under its series levels, then the mirror above them
     units = []
     for device_name in reversed(NFETS):
-        device = parts[device_name]
-        units.append((mos(layout, f"{name}_{device_name.lower()}", device.params), device))
-    units.append(mirror_unit(layout, name, parts))
+        for part in stacked(parts, device_name):
+            units += [(drawing, parts[part], device_name)
+                      for drawing in rows(layout, name, parts[part])]
+    units.append((*mirror_unit(layout, name, parts), None))
     placed = []
     y = 0.0
-    for drawing, device in units:
+    for index, (drawing, device, group) in enumerate(units):
         if device.name.startswith("MP"):
             y += GROUP_GAP - ROW_GAP
+        elif index and group == units[index - 1][2]:
+            y += STACK_GAP - ROW_GAP
         frame = drawing.bbox()
         ports = top.place(drawing, -frame.x0, y - frame.y0)
         placed.append((device, ports, frame.moved(-frame.x0, y - frame.y0)))
         y += frame.height + ROW_GAP
 
-    # a met3 trunk for each net, right of the rows
+    # a met3 trunk for each net right of the rows, those between series levels nearest their rows
     side = contacts.stack_footprint("met1", "met3")
-    right = max(frame.x1 for _, _, frame in placed) + TRUNK_GAP
     pitch = side + tech.SPACE["met3"] + 0.2
-    trunks = {net: right + index * pitch for index, net in enumerate(NETS)}
+    middle = list(dict.fromkeys(device.nets["D"] for device in parts.values()
+                                if LEVEL.match(device.name) and device.nets["D"] not in NETS))
+    trunks = {}
+    if middle:
+        reached = [frame for device, _, frame in placed if set(device.nets.values()) & set(middle)]
+        low, high = min(frame.y0 for frame in reached), max(frame.y1 for frame in reached)
+        start = max(frame.x1 for _, _, frame in placed
+                    if frame.y1 > low and frame.y0 < high) + TRUNK_GAP
+        trunks = {net: start + index * pitch for index, net in enumerate(middle)}
+    right = max(frame.x1 for _, _, frame in placed) + TRUNK_GAP
+    if trunks:
+        right = max(right, max(trunks.values()) + pitch)
+    trunks.update({net: right + index * pitch for index, net in enumerate(NETS)})
     edge = trunks[NETS[-1]] + side
 
     # a p-tap ring around the nfets and an n-well ring around the pfets, trunks inside
@@ -123,7 +183,7 @@ def calcell(layout, name: str) -> Drawing:
         guard = make(layout, f"{name}_{kind}ring", groups[kind], net)
         rings[net] = top.place(guard, 0.0, 0.0)[net][0]
 
-    reach = {net: [] for net in NETS}
+    reach = {net: [] for net in trunks}
     high = contacts.stack_footprint("met3", "met4")
     for device, ports, _ in placed:
         # met4 tracks, one a strap, each inside its strap and a pitch above the last

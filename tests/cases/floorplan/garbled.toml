@@ -1,0 +1,3 @@
+[box]
+width = 100.0
+height = = 60.0

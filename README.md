@@ -57,17 +57,18 @@ The kit is found through `$PDK_ROOT` (`sky130A`).
 | `javrin/spice.py` | the project's own ngspice runs |
 | `javrin/coefficients.py` | the coefficient study: alpha of the lvt devices and v, v' of res_xhigh_po (`doc/coefficients.rst`) |
 | `javrin/sizing.py` | the sizing study of the calibrated cells, the canceler's signed gains and the cells' schematics (`doc/sizing.rst`) |
-| `javrin/chain.py`, `javrin/reach.py` | the chain study of the canceler, the string, the weights and the op-amps' targets (`doc/chain.rst`), and the trim-range rule it and the top level use |
+| `javrin/chain.py`, `javrin/reach.py`, `javrin/allocation.py` | the chain study of the canceler, the string, the weights and the op-amps' targets (`doc/chain.rst`), the trim-range rule it and the top level use, and each op-amp's offset target by its gain to VOUT (`python -m javrin.allocation CASE`) |
+| `javrin/floorplan.py` | the top level's slots from `design/floorplan.toml`, each drawn block against its slot (`python -m javrin.floorplan check`) and the drawing `doc/floorplan.svg` (`python -m javrin.floorplan draw`; `doc/floorplan.rst`) |
 | `javrin/opamp.py` | the op-amp's topology, its two sizings' schematics from `design/opamp.toml` (`python -m javrin.opamp schematics`) and the hand offset (`python -m javrin.opamp hand`; `doc/opamp.rst`) |
 | `javrin/trimref.py` | the trim reference's string, mux and VbREF driver and the bias as schematics from `design/reference.toml`, `design/chain.toml` and `design/opamp.toml` (`python -m javrin.trimref schematics`), and the string's hand sigmas (`doc/trimref.rst`) |
 | `javrin/loop.py` | what the op-amp and trim reference benches share: a loop's gain and phase margin, a cell's netlist with a loop opened at its gates, and reading ngspice's tables |
 | `javrin/xschem.py` | writes xschem schematics and symbols for generated cells |
 | `javrin/cells/` | the sensor's cells, placement and wiring only (`calcell.py`, `opamp.py` for the op-amp and the buffer, `refdriver.py`, `trimref.py` and `bias.py`; `python -m javrin.cells.build`) |
-| `design/` | `sizing.toml`, written by `python -m javrin.sizing choose` or `resize`, and `chain.toml`, written by `python -m javrin.chain write`, each naming its run; `opamp.toml`, the op-amp's and the buffer's sizes, and `reference.toml`, the driver's, mux's and bias's, written by hand |
+| `design/` | `sizing.toml`, written by `python -m javrin.sizing choose` or `resize`, and `chain.toml`, written by `python -m javrin.chain write` or `keep`, each naming its run; `opamp.toml`, the op-amp's and the buffer's sizes, `reference.toml`, the driver's, mux's and bias's, and `floorplan.toml`, the top level's slots, written by hand |
 | `xschem/`, `netlists/` | schematics, and their netlists as xschem writes them (generated, committed) |
 | `benches/` | benches that `signoff` runs: `wiring.py` for the primitives, `mirror.py` and `pair_offset.py` for the matched cells, `calcell.py` for the calibrated cells, `opamp.py` for the op-amp and the buffer, `trimref.py` for the trim reference, its driver and the bias |
 | `signoff/` | the sign-off configurations, the locked limits' copy and the pending list |
-| `doc/` | the design review table and the reports: `wiring.rst` (the primitives' wiring resistance by hand), `matched.rst`, `rings.rst`, `coefficients.rst`, `sizing.rst`, `calcell.rst`, `chain.rst`, `opamp.rst`, `trimref.rst` |
+| `doc/` | the design review table and the reports: `wiring.rst` (the primitives' wiring resistance by hand), `matched.rst`, `rings.rst`, `coefficients.rst`, `sizing.rst`, `calcell.rst`, `chain.rst`, `opamp.rst`, `trimref.rst`, `floorplan.rst` |
 
 A schematic draws each transistor finger as its own one-finger instance, repeated,
 with no `m=` and no `nf` above 1. The kit scales a corner's threshold shift by the
@@ -95,19 +96,27 @@ from the kit's mismatch constant (`doc/matched.rst`).
 The calibrated cells `tsens_calcell_a` and `tsens_calcell_b` are sized (`doc/sizing.rst`)
 and laid out with their mirror and guard rings (`doc/calcell.rst`). `signoff/tsens.toml`
 checks them with DRC, LVS, extraction, their own rows on the extracted view and the fault
-broken_guard_ring; their slope, window and V_SD rows and cell A's mismatch row are met, and cell B's
-mismatch row is unmet and stands on `signoff/pending`. The studies run outside CI:
+broken_guard_ring; their slope, window and V_SD rows and cell A's mismatch row are met on
+signoff's seeds, and cell B's mismatch row is unmet and stands on `signoff/pending` with
+cell A's miss at another seed. The studies run outside CI:
 
     build/venv/bin/python -m javrin.coefficients --design design/sizing.toml
     build/venv/bin/python -m javrin.sizing search --output build/sizing/search.json
     build/venv/bin/python -m javrin.sizing choose build/sizing/search.json
     build/venv/bin/python -m javrin.sizing resize --mirror tsens_calcell_a=1.5 --mirror tsens_calcell_b=2
+    build/venv/bin/python -m javrin.sizing resize --mn3 tsens_calcell_b=4
     build/venv/bin/python -m javrin.sizing schematics && make update-netlists
     build/venv/bin/python -m javrin.chain run && build/venv/bin/python -m javrin.chain write
+    build/venv/bin/python -m javrin.chain again 'attempt 5' --margin 0.65
+    build/venv/bin/python -m javrin.chain keep build/chain/again/attempt_5/result.json
 
-The chain study (`doc/chain.rst`) chose the non-inverting summer, the weights, the string
-and the op-amps' targets, and resized the cells' mirrors. Its best design misses the
-trim-range rule by 0.64 codes at ss, which stands on `signoff/pending`.
+The first resize ran before `resize` grew devices only by instances of their own W and L,
+and would be refused now. The chain study (`doc/chain.rst`) chose the non-inverting
+summer, the weights and the string. Its later attempts grew cell B's MN3 to four times in
+two series levels, set the design LSB to 0.49 C and gave each op-amp its offset target by
+its gain to VOUT; attempt 5 meets the trim-range rule with 0.64 code of margin at ss on
+the chain with behavioural op-amps. The top level's slots are in `design/floorplan.toml`
+(`doc/floorplan.rst`).
 
 The op-amp `tsens_opamp` and the unity buffer `tsens_buffer` are sized to the chain
 study's targets and laid out (`doc/opamp.rst`). Their rows (offset over mismatch, gain,
