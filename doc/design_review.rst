@@ -923,8 +923,9 @@ Fourth review round
 -------------------
 
 The offset and area plan (an offset target for each op-amp by its gain to VOUT, cell B's
-MN3 grown, a design LSB of 0.49 C and the top level planned as slots) was reviewed with
-the project's figures and ngspice probes. The findings and what covers them:
+MN3 grown, a design LSB of 0.49 C and the top level planned as slots) was read by one
+reviewer with the project's figures, who ran ngspice probes. The findings and what covers
+them:
 
 .. list-table::
    :header-rows: 1
@@ -966,7 +967,7 @@ keep. The rough transistor-level chain's code_ideal and current, and the top lev
 operating point (1123 iterations from scratch, 7 with a nodeset), belong to the top-level
 benches, which are not built yet. The string's line of 1.86 mV above its 1.84 mV row stands
 as ``trimref_string_sigma`` (1.715 mV on signoff's seeds in the run of 2026-12-24
-21:0x UTC). A smaller first-stage current changes the constant behind ``M = 390 /
+21:01 UTC). A smaller first-stage current changes the constant behind ``M = 390 /
 sigma^2``; the allocation takes each op-amp's constant from ``python -m javrin.opamp
 hand`` (380 and 408 mV2 um2 today), and a redrawn op-amp must give its own. Cells with a
 wider MN3 drew 2.0 uA against 1.7; the series stack draws 1.65 uA (``design/sizing.toml``).

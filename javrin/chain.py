@@ -1012,36 +1012,44 @@ def study(folder: Path, workers: int) -> dict:
     return result
 
 
+def design_tables(topology: str, cells: list, counts: dict, unit: dict, readout: dict, c0: float,
+                  lsb_c: float, string: dict, ohms: float, supply: dict) -> tuple[dict, dict]:
+    """The [chain] and [string] tables of design/chain.toml."""
+    k = counts["rf"] / counts["rg"]
+    wa = counts["rb"] / (counts["ra"] + counts["rb"])
+    chain = {
+        "topology": topology, "cells": cells,
+        "gain_a": (1 + k) * wa, "gain_b": (1 + k) * (1 - wa), "k": k, "wa": wa,
+        "ra_units": counts["ra"], "rb_units": counts["rb"], "rf_units": counts["rf"],
+        "rg_units": counts["rg"], "canceler_unit_w": unit["w"], "canceler_unit_l": unit["l"],
+        "slope_mv_per_c": abs(readout["slope"]) * 1e3, "c0": c0,
+        "lsb_design_c": lsb_c, "lsb_design_v": lsb_c * readout["slope"],
+        "v27_v": readout["v27"], "c2": readout["c2"],
+        "vbref_c0_v": VDD * string_ratio(string, c0), "supply_shift_c": supply}
+    pieces = [name for name in ("bottom", "middle", "top") if string[name]]
+    table = {
+        "shared": string["shared"], "ohms": ohms,
+        "unit_w": string["unit"]["w"], "unit_l": string["unit"]["l"],
+        **{f"{name}_w": string[name]["segment"]["w"] for name in pieces},
+        **{f"{name}_l": string[name]["segment"]["l"] for name in pieces},
+        **{f"{name}_segments": string[name]["count"] for name in pieces},
+        "vcm_ratio": 0.5, "tap0_ratio": string_ratio(string, 0), "tap31_ratio": string_ratio(string, 31)}
+    return chain, table
+
+
 def chain_tables(result: dict) -> dict:
     """design/chain.toml from the study's result: the best attempt, its targets and tables."""
     best = result["attempts"][result["best"]]
     option, simulated = best["option"], best["chain"]
     counts = simulated["counts"]
-    k = counts["rf"] / counts["rg"]
-    wa = counts["rb"] / (counts["ra"] + counts["rb"])
     readout = simulated["readout"]
     corners = simulated["corners"]
     string = simulated["string"]
     tables = {"run": {**result["run"], "options_searched": result["options"],
                       "best_attempt": result["best"]}}
-    tables["chain"] = {
-        "topology": simulated["topology"], "cells": option["cells"],
-        "gain_a": (1 + k) * wa, "gain_b": (1 + k) * (1 - wa), "k": k, "wa": wa,
-        "ra_units": counts["ra"], "rb_units": counts["rb"], "rf_units": counts["rf"],
-        "rg_units": counts["rg"], "canceler_unit_w": simulated["canceler_unit"]["w"],
-        "canceler_unit_l": simulated["canceler_unit"]["l"],
-        "slope_mv_per_c": abs(readout["slope"]) * 1e3, "c0": simulated["c0"],
-        "lsb_design_c": option["lsb_c"], "lsb_design_v": option["lsb_c"] * readout["slope"],
-        "v27_v": readout["v27"], "c2": readout["c2"],
-        "vbref_c0_v": VDD * (string_ratio(string, simulated["c0"])),
-        "supply_shift_c": simulated["supply_shift_c"]}
-    tables["string"] = {
-        "shared": string["shared"], "ohms": simulated["string_ohms"],
-        "unit_w": string["unit"]["w"], "unit_l": string["unit"]["l"],
-        **{f"{name}_w": string[name]["segment"]["w"] for name in ("bottom", "middle", "top") if string[name]},
-        **{f"{name}_l": string[name]["segment"]["l"] for name in ("bottom", "middle", "top") if string[name]},
-        **{f"{name}_segments": string[name]["count"] for name in ("bottom", "middle", "top") if string[name]},
-        "vcm_ratio": 0.5, "tap0_ratio": string_ratio(string, 0), "tap31_ratio": string_ratio(string, 31)}
+    tables["chain"], tables["string"] = design_tables(
+        simulated["topology"], option["cells"], counts, simulated["canceler_unit"], readout,
+        simulated["c0"], option["lsb_c"], string, simulated["string_ohms"], simulated["supply_shift_c"])
     for name in OPAMPS:
         inputs = [values[0] for corner in corners.values() for values in corner["nodes"][name].values()]
         outputs = [values[1] for corner in corners.values() for values in corner["nodes"][name].values()]
@@ -1288,26 +1296,12 @@ def again_tables(result: dict, previous: dict, floorplan: dict, others: list = (
     the others of again() recorded beside it."""
     readout, corners, string = result["readout"], result["corners"], result["string"]
     canceler = result["canceler"]
-    counts, k, wa = canceler["counts"], canceler["k"], canceler["wa"]
+    counts = canceler["counts"]
     tables = {"run": {**result["run"], "attempt": result["name"]}}
-    tables["chain"] = {
-        "topology": "noninverting", "cells": result["cells"], "cell_b_mn3_factor": result["cell_b_factor"],
-        "gain_a": (1 + k) * wa, "gain_b": (1 + k) * (1 - wa), "k": k, "wa": wa,
-        "ra_units": counts["ra"], "rb_units": counts["rb"], "rf_units": counts["rf"],
-        "rg_units": counts["rg"], "canceler_unit_w": canceler["unit"]["w"],
-        "canceler_unit_l": canceler["unit"]["l"],
-        "slope_mv_per_c": abs(readout["slope"]) * 1e3, "c0": result["c0"],
-        "lsb_design_c": result["lsb_c"], "lsb_design_v": result["lsb_c"] * readout["slope"],
-        "v27_v": readout["v27"], "c2": readout["c2"],
-        "vbref_c0_v": VDD * string_ratio(string, result["c0"]),
-        "supply_shift_c": result["supply_shift_c"]}
-    tables["string"] = {
-        "shared": string["shared"], "ohms": result["string_ohms"],
-        "unit_w": string["unit"]["w"], "unit_l": string["unit"]["l"],
-        **{f"{name}_w": string[name]["segment"]["w"] for name in ("bottom", "middle", "top")},
-        **{f"{name}_l": string[name]["segment"]["l"] for name in ("bottom", "middle", "top")},
-        **{f"{name}_segments": string[name]["count"] for name in ("bottom", "middle", "top")},
-        "vcm_ratio": 0.5, "tap0_ratio": string_ratio(string, 0), "tap31_ratio": string_ratio(string, 31)}
+    tables["chain"], tables["string"] = design_tables(
+        "noninverting", result["cells"], counts, canceler["unit"], readout, result["c0"],
+        result["lsb_c"], string, result["string_ohms"], result["supply_shift_c"])
+    tables["chain"]["cell_b_mn3_factor"] = result["cell_b_factor"]
     for name in OPAMPS:
         nodes = [corner["nodes"][name] for corner in corners.values()]
         inputs = [values[0] for item in nodes for values in item.values()]

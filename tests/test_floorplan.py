@@ -202,10 +202,10 @@ def test_check_fails_only_on_an_unlisted_overflow(tmp_path, monkeypatch, capsys)
     assert "unbuilt:slot:right is not pending" in capsys.readouterr().err
 
 
-def test_a_cell_is_measured_as_make_gds_draws_it():
-    gds = ROOT / "build" / "gds" / "tsens_bias.gds"
-    if not gds.is_file():
-        pytest.skip("make gds has not drawn tsens_bias")
+def test_a_cell_is_measured_as_make_gds_draws_it(tmp_path):
+    from javrin.cells import build
+    assert build.main([str(tmp_path), "tsens_bias"]) == 0
+    gds = tmp_path / "tsens_bias.gds"
     layout = kdb.Layout()
     layout.read(str(gds))
     box = layout.top_cell().dbbox()
