@@ -1025,3 +1025,32 @@ Found while repairing the offset and area plan
      - The listed misses double-count until the driver is drawn apart; a crash still
        fails the test.
      - ``unbuilt:slot:trimref``, ``unbuilt:slot:driver_follower``; named here.
+
+Found while starting the top level
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Found
+     - Consequence
+     - Covered by
+   * - On ``netlists/tsens.spice`` at tt, ngspice's Newton iterations settle on points with the
+       canceler's minus input at hundreds of volts (fb at -647 V at code 25 and 27 C, straight
+       from the nodeset with no stepping), or with its inputs 20 to 24 mV apart. The kit's
+       res_xhigh_po body is ``rbody (1.1228 - 0.1228 sqrt(1 + (1.304 |V| Efac)^2))``, which
+       falls with the voltage across it and turns negative above about 100 V on a 15 um unit,
+       so an overshooting iteration finds a second solution. A nodeset of every node inside
+       the resistors, gmin stepping of either kind, dc sweeps of the code and of temperature
+       and ngspice's transient operating point (``optran``) each still ended on such points
+       at some codes or temperatures (probes of 2026-12-24, 21:45 to 22:25 UTC).
+     - No top-level bench runs yet, and the specification's rows wait for them.
+       ``javrin.top.check_signals`` refuses any point with a node outside its window or an
+       op-amp's inputs more than 5 mV apart, so a false point fails a run and never gives a
+       figure.
+     - ``unbuilt:cell:tsens``; ``tests/test_top.py`` (refusals).
+   * - ngspice writes its notes to stderr unbuffered and the deck's own lines to stdout
+       buffered, so in one log a note could split a printed ``name = value`` line.
+     - ``javrin.spice.simulate`` keeps stderr in ``deck.err`` and scans it for errors.
+     - ``tests/test_spice.py``.

@@ -211,13 +211,15 @@ def simulate(deck_text: str, folder=None) -> Result:
     deck.write_text(deck_text)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
 
-    # simulate
+    # simulate; ngspice's notes go to stderr unbuffered, and in one file they would split the
+    # buffered lines that a deck prints
     log_path = folder / "deck.log"
+    notes_path = folder / "deck.err"
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     try:
-        with open(log_path, "w") as log:
+        with open(log_path, "w") as log, open(notes_path, "w") as notes:
             process = subprocess.run([ngspice, "-b", deck.name], cwd=folder, env=environment,
-                                     stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
+                                     stdin=subprocess.DEVNULL, stdout=log, stderr=notes,
                                      timeout=SAFETY_TIMEOUT)
     except FileNotFoundError as error:
         raise SpiceError(f"cannot start ngspice: {error}") from None
@@ -226,6 +228,11 @@ def simulate(deck_text: str, folder=None) -> Result:
 
     # check
     text = log_path.read_text(errors="replace")
+    faults = [f"{notes_path}:{number}: {line.strip()}" for number, line in
+              enumerate(notes_path.read_text(errors="replace").splitlines(), start=1)
+              if ERRORS.search(line)]
+    if faults:
+        raise SpiceError("\n".join(faults))
     values = scan(log_path, text)
     if process.returncode != 0:
         last = text.strip().splitlines()[-1] if text.strip() else "(empty log)"

@@ -95,7 +95,7 @@ def test_bad_value_raises(line, tmp_path):
 
 def test_garbled_line(tmp_path):
     body = "V1 a 0 1\nR1 a 0 1k\ngarbled line here\n.control\nop\n.endc\n"
-    with pytest.raises(spice.SpiceError, match="deck.log"):
+    with pytest.raises(spice.SpiceError, match=r"deck\.(log|err)"):
         spice.run(body, folder=tmp_path)
 
 

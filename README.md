@@ -58,6 +58,7 @@ The kit is found through `$PDK_ROOT` (`sky130A`).
 | `javrin/coefficients.py` | the coefficient study: alpha of the lvt devices and v, v' of res_xhigh_po (`doc/coefficients.rst`) |
 | `javrin/sizing.py` | the sizing study of the calibrated cells, the canceler's signed gains and the cells' schematics (`doc/sizing.rst`) |
 | `javrin/chain.py`, `javrin/reach.py`, `javrin/allocation.py` | the chain study of the canceler, the string, the weights and the op-amps' targets (`doc/chain.rst`), the trim-range rule it and the top level use, and each op-amp's offset target by its gain to VOUT (`python -m javrin.allocation CASE`) |
+| `javrin/top.py`, `javrin/trim.py`, `javrin/readout.py` | the canceler's and the sensor's schematics from the design files (`python -m javrin.top schematics`), the sensor's typical operating point as a nodeset (`python -m javrin.top nodeset`), and the specification's shared definitions: the reading, the trim routine, the error, slope, steps and code_ideal (`javrin/trim.py`), and the readout's fit (`python -m javrin.readout fit`) |
 | `javrin/floorplan.py` | the top level's slots from `design/floorplan.toml`, each drawn block against its slot (`python -m javrin.floorplan check`) and the drawing `doc/floorplan.svg` (`python -m javrin.floorplan draw`; `doc/floorplan.rst`) |
 | `javrin/opamp.py` | the op-amp's topology, its two sizings' schematics from `design/opamp.toml` (`python -m javrin.opamp schematics`) and the hand offset (`python -m javrin.opamp hand`; `doc/opamp.rst`) |
 | `javrin/trimref.py` | the trim reference's string, mux and VbREF driver and the bias as schematics from `design/reference.toml`, `design/chain.toml` and `design/opamp.toml` (`python -m javrin.trimref schematics`), and the string's hand sigmas (`doc/trimref.rst`) |
