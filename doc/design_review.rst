@@ -1045,11 +1045,20 @@ Found while starting the top level
        the resistors, gmin stepping of either kind, dc sweeps of the code and of temperature
        and ngspice's transient operating point (``optran``) each still ended on such points
        at some codes or temperatures (probes of 2026-12-24, 21:45 to 22:25 UTC).
-     - No top-level bench runs yet, and the specification's rows wait for them.
-       ``javrin.top.check_signals`` refuses any point with a node outside its window or an
+     - ``javrin.top.check_signals`` refuses any point with a node outside its window or an
        op-amp's inputs more than 5 mV apart, so a false point fails a run and never gives a
-       figure.
-     - ``unbuilt:cell:tsens``; ``tests/test_top.py`` (refusals).
+       figure. The testbench now bounds VOUT, the canceler's network and the op-amps'
+       outputs between -1 and 2.2 V with diodes of 1e-30 A, which carry only ngspice's gmin
+       (38 pA in all) at the sensor's point. With them, fresh operating points at codes 7,
+       25 and 27 at 27 C, 19 at 20 C, 31 at 125 C and 18 at -25 C all converged to the
+       sensor's point, and at codes 25 and 27, where the unclamped deck also converged, VOUT
+       agreed to 10 uV (0.64957 and 0.64555 V). One operating point at each of 32 codes and 34
+       temperatures converged at tt, ff, sf and fs; at ss the point at -40 C was refused.
+       Each point costs about 3 s with five runs sharing the cores, so a trim run takes about
+       3.5 minutes and the 40 mismatch samples exceed the CI budget on 2 cores; dc sweeps with
+       the clamps took 63 to 275 s a corner and gave 4 refused points at ss (probes of
+       22:36 to 22:48 UTC). No top-level bench is in ``signoff/tsens.toml`` yet.
+     - ``unbuilt:cell:tsens``; ``tests/test_top.py`` (refusals, clamps).
    * - ngspice writes its notes to stderr unbuffered and the deck's own lines to stdout
        buffered, so in one log a note could split a printed ``name = value`` line.
      - ``javrin.spice.simulate`` keeps stderr in ``deck.err`` and scans it for errors.

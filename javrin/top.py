@@ -31,9 +31,12 @@ PROBE_CODE = 16
 NODESET = Path("design/tsens_nodeset.spice")
 # the nodeset's operating point: typical, 27 C, 1.2 V, the code nearest the design code
 NODESET_CODE = 18
-# the pseudo-transient that finds each operating point, long enough for the bias to start
-OPTRAN_STEP = "1u"
-OPTRAN_TIME = "100u"
+# the testbench's clamps: the canceler's network and the op-amps' outputs, held by diodes of
+# 1e-30 A between -1 and 2.2 V, which the sensor never reaches
+CLAMPED = ("vout", "xdut.c_fb", "xdut.c_vp", "xdut.vbref", "xdut.vba", "xdut.vbb",
+           *(f"xdut.c_rf_{index}" for index in range(1, 12)),
+           *(f"xdut.c_rg_{index}" for index in range(1, 5)))
+CLAMP_LOW, CLAMP_HIGH = -1.0, 2.2
 # nodes of the signal plan by their names in the top level, and the window outside which an
 # operating point is refused as one that gmin stepping made up (in V, or a fraction of VDD)
 SIGNALS = {"vcm": "vcm", "va": "va", "vb": "vb", "vba": "vba", "vbb": "vbb", "vp": "c_vp",
@@ -197,20 +200,34 @@ def read_nodeset(path: Path = NODESET) -> dict:
 
 def deck_head(title: str, header: list[str], cells: Path, vdd: float, code: int, temp: float,
               nodeset: dict | None = None, load: str | None = None) -> list[str]:
-    """The sensor as Xdut with its supply, its bit sources at code and, scaled to vdd, the
-    typical operating point as a nodeset."""
+    """The sensor as Xdut with its supply, its bit sources at code, the clamps and, scaled to
+    vdd, the typical operating point as a nodeset."""
     order = netlist.ports(cells, "tsens", [port for port, _ in PORTS["tsens"]])
     nets = {"VDD": "vdd", "VSS": "0", "VOUT": "vout", **{f"T{bit}": f"t{bit}" for bit in range(BITS)}}
     lines = [f"* {title}", *header, f".include {Path(cells).resolve()}", f".temp {temp!r}",
-             ".option gminsteps=10", f"Vdd vdd 0 {vdd!r}"]
+             f"Vdd vdd 0 {vdd!r}"]
     bits(code)
     lines += [f"Vcode code 0 {code}", *bit_sources()]
     lines.append(f"Xdut {' '.join(nets[port] for port in order)} tsens")
     if load:
         lines.append(f"Cload vout 0 {load}")
+    lines += clamps()
     if nodeset:
         scale = vdd / 1.2
         lines += [f".nodeset v(xdut.{node})={value * scale:.5f}" for node, value in nodeset.items()]
+    return lines
+
+
+def clamps() -> list[str]:
+    # an overshooting Newton iteration puts hundreds of volts across the kit's res_xhigh_po,
+    # whose body then turns negative, and ngspice settles there (doc/design_review.rst); the
+    # diodes bound those nodes during the iterations and carry only ngspice's gmin at the
+    # sensor's own point
+    lines = [".model clamp d is=1e-30", f"Vclamplow clamplow 0 {CLAMP_LOW!r}",
+             f"Vclamphigh clamphigh 0 {CLAMP_HIGH!r}"]
+    for index, node in enumerate(CLAMPED):
+        lines += [f"Dclamplow{index} clamplow {node} clamp",
+                  f"Dclamphigh{index} {node} clamphigh clamp"]
     return lines
 
 
@@ -234,14 +251,6 @@ def check_signals(values: dict, vdd: float, where: str = "") -> None:
         if apart > INPUT_APART:
             raise TopError(f"{where}: {plus} and {minus} stand {apart * 1e3:.1f} mV apart, "
                            f"which no op-amp in its loop holds, so the solver did not converge")
-
-
-def operating_points() -> list[str]:
-    # each operating point by a pseudo-transient: an overshooting Newton iteration takes the
-    # kit's res_xhigh_po, whose body falls with the voltage across it, to a negative value, and
-    # plain Newton, gmin and source stepping and dc sweeps end on false points. This one still
-    # does at some temperatures, which check_signals refuses (doc/design_review.rst)
-    return [f"optran 0 0 0 {OPTRAN_STEP} {OPTRAN_TIME} 0"]
 
 
 def code_lines() -> list[str]:
@@ -298,8 +307,7 @@ def design_code_sweep(cells: Path, c0: float, folder: Path) -> tuple:
         run_folder = Path(folder) / f"code{code}"
         lines = deck_head("sensor over temperature", corner_lines("tt"), cells, 1.2, code, 27,
                           nodeset)
-        lines += [".control", *operating_points(), "op", *echo_signals(),
-                  *temperature_lines(code), ".endc", ".end"]
+        lines += [".control", "op", *echo_signals(), *temperature_lines(code), ".endc", ".end"]
         result = simulate("\n".join(lines) + "\n", run_folder)
         check_signals(result.values, 1.2, str(result.folder))
         at_27.append(result.values["vout"])
@@ -315,7 +323,7 @@ def write_nodeset(cells: Path, path: Path, folder: Path) -> dict:
     inner = sorted({net for instance in subcircuit.instances for net in instance.nets}
                    - set(subcircuit.ports) - {"VSS"})
     lines = deck_head("sensor operating point", corner_lines("tt"), cells, 1.2, NODESET_CODE, 27)
-    lines += [".control", *operating_points(), "op", *echo_signals()]
+    lines += [".control", "op", *echo_signals()]
     lines += [f"echo node_{index} = $&v(xdut.{net})" for index, net in enumerate(inner)]
     lines += [".endc", ".end"]
     result = simulate("\n".join(lines) + "\n", folder)

@@ -94,3 +94,13 @@ def test_the_top_level_joins_every_block():
     for net in ("vcm", "va", "vb", "vba", "vbb", "vbref", "VOUT", "ib_a", "ib_b", "ib_c", "ib_r"):
         assert net in nets, net
     assert not [instance for instance in sensor.instances if not instance.model.startswith("sky130_fd_pr__")]
+
+
+def test_every_deck_bounds_the_nodes_that_ran_away():
+    lines = top.deck_head("t", [], ROOT / "netlists" / "tsens.spice", 1.2, 18, 27)
+    text = "\n".join(lines)
+    for index, node in enumerate(top.CLAMPED):
+        assert f"Dclamplow{index} clamplow {node} clamp" in text
+        assert f"Dclamphigh{index} {node} clamphigh clamp" in text
+    assert ".model clamp d is=1e-30" in text
+    assert top.CLAMP_LOW < 0 and top.CLAMP_HIGH > 1.2
