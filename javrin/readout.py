@@ -111,6 +111,34 @@ def commit() -> str:
     return found.stdout.strip() or "unknown"
 
 
+# a refit may differ from the kept constants by this much before they count as stale
+SLOPE_TOLERANCE = 1e-3
+V27_TOLERANCE = 0.2e-3
+
+
+def fit_netlist(netlist: Path, chain: Path, folder: Path) -> Readout:
+    """S, V27 and c2 of a netlist at the design code, simulated at tt and 1.2 V."""
+    from javrin.top import design_code_sweep
+    c0, _ = design_code(chain)
+    temps, vout_below, vout_above, at_27 = design_code_sweep(netlist, c0, folder)
+    vout = interpolate(vout_below, vout_above, c0)
+    return fit(temps, vout, c0, interpolate(*at_27, c0))
+
+
+def stale(kept: Readout, fitted: Readout) -> list[str]:
+    """How the kept constants differ from a refit beyond the tolerances, or nothing."""
+    found = []
+    change = abs(fitted.slope - kept.slope) / abs(kept.slope)
+    if change > SLOPE_TOLERANCE:
+        found.append(f"S moved by {change * 100:.3f} %, over {SLOPE_TOLERANCE * 100:g} %")
+    shift = abs(fitted.v27 - kept.v27)
+    if shift > V27_TOLERANCE:
+        found.append(f"V27 moved by {shift * 1e3:.3f} mV, over {V27_TOLERANCE * 1e3:g} mV")
+    if fitted.c0 != kept.c0:
+        found.append(f"the design code moved from {kept.c0:g} to {fitted.c0:g}")
+    return found
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python -m javrin.readout")
@@ -123,13 +151,8 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     from javrin.spice import SpiceError
-    from javrin.top import design_code_sweep
     try:
-        c0, _ = design_code(Path(args.chain))
-        temps, vout_below, vout_above, at_27 = design_code_sweep(Path(args.netlist), c0,
-                                                                 Path(args.folder))
-        vout = interpolate(vout_below, vout_above, c0)
-        readout = fit(temps, vout, c0, interpolate(*at_27, c0))
+        readout = fit_netlist(Path(args.netlist), Path(args.chain), Path(args.folder))
         run = {"command": shlex.join(["python", "-m", "javrin.readout", *argv]),
                "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
                "commit": commit(), "netlist": args.netlist}

@@ -137,3 +137,23 @@ def test_command_fails_on_a_bad_chain(tmp_path, monkeypatch, capsys, text):
                                                        (KEPT.v27, KEPT.v27)))
     assert readout.main(["fit", "--chain", str(chain), "--output", str(tmp_path / "out.toml")]) == 1
     assert "error: " in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("slope, v27", [(-0.0041438 * 1.00099, 0.663519),
+                                        (-0.0041438 * 0.99901, 0.663519),
+                                        (-0.0041438, 0.663519 + 0.000199),
+                                        (-0.0041438, 0.663519 - 0.000199)])
+def test_a_refit_inside_the_tolerances_is_not_stale(slope, v27):
+    kept = Readout(-0.0041438, 0.663519, 2.56e-4, 18.072986)
+    assert readout.stale(kept, Readout(slope, v27, 2.6e-4, 18.072986)) == []
+
+
+@pytest.mark.parametrize("slope, v27, word", [(-0.0041438 * 1.00101, 0.663519, "S"),
+                                              (-0.0041438 * 0.99899, 0.663519, "S"),
+                                              (-0.0041438, 0.663519 + 0.000201, "V27"),
+                                              (-0.0041438, 0.663519 - 0.000201, "V27")])
+def test_a_refit_just_past_a_tolerance_is_stale(slope, v27, word):
+    kept = Readout(-0.0041438, 0.663519, 2.56e-4, 18.072986)
+    found = readout.stale(kept, Readout(slope, v27, 2.56e-4, 18.072986))
+    assert len(found) == 1 and found[0].startswith(word)
+    assert readout.stale(Readout(slope, v27, 2.56e-4, 18.072986), kept)

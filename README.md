@@ -65,11 +65,11 @@ The kit is found through `$PDK_ROOT` (`sky130A`).
 | `javrin/loop.py` | what the op-amp and trim reference benches share: a loop's gain and phase margin, a cell's netlist with a loop opened at its gates, and reading ngspice's tables |
 | `javrin/xschem.py` | writes xschem schematics and symbols for generated cells |
 | `javrin/cells/` | the sensor's cells, placement and wiring only (`calcell.py`, `opamp.py` for the op-amp and the buffer, `refdriver.py`, `trimref.py` and `bias.py`; `python -m javrin.cells.build`) |
-| `design/` | `sizing.toml`, written by `python -m javrin.sizing choose` or `resize`, and `chain.toml`, written by `python -m javrin.chain write` or `keep`, each naming its run; `opamp.toml`, the op-amp's and the buffer's sizes, `reference.toml`, the driver's, mux's and bias's, and `floorplan.toml`, the top level's slots, written by hand |
+| `design/` | `sizing.toml`, written by `python -m javrin.sizing choose` or `resize`, and `chain.toml`, written by `python -m javrin.chain write` or `keep`, each naming its run; `opamp.toml`, the op-amp's and the buffer's sizes, `reference.toml`, the driver's, mux's and bias's, and `floorplan.toml`, the top level's slots, written by hand; `readout.toml`, written by `python -m javrin.readout fit`, and `tsens_nodeset.spice`, written by `python -m javrin.top nodeset` |
 | `xschem/`, `netlists/` | schematics, and their netlists as xschem writes them (generated, committed) |
 | `benches/` | benches that `signoff` runs: `wiring.py` for the primitives, `mirror.py` and `pair_offset.py` for the matched cells, `calcell.py` for the calibrated cells, `opamp.py` for the op-amp and the buffer, `trimref.py` for the trim reference, its driver and the bias |
 | `signoff/` | the sign-off configurations, the locked limits' copy and the pending list |
-| `doc/` | the design review table and the reports: `wiring.rst` (the primitives' wiring resistance by hand), `matched.rst`, `rings.rst`, `coefficients.rst`, `sizing.rst`, `calcell.rst`, `chain.rst`, `opamp.rst`, `trimref.rst`, `floorplan.rst` |
+| `doc/` | the design review table and the reports: `wiring.rst` (the primitives' wiring resistance by hand), `matched.rst`, `rings.rst`, `coefficients.rst`, `sizing.rst`, `calcell.rst`, `chain.rst`, `opamp.rst`, `trimref.rst`, `floorplan.rst`, `top.rst` |
 
 A schematic draws each transistor finger as its own one-finger instance, repeated,
 with no `m=` and no `nf` above 1. The kit scales a corner's threshold shift by the
