@@ -1063,3 +1063,15 @@ Found while starting the top level
        buffered, so in one log a note could split a printed ``name = value`` line.
      - ``javrin.spice.simulate`` keeps stderr in ``deck.err`` and scans it for errors.
      - ``tests/test_spice.py``.
+   * - With the clamps, 0.1 pS on every node (``rshunt``) and a second solve of refused
+       points, the op and supply benches ran at every corner, and the trim bench at tt, ss,
+       ff and sf; at fs its code sweep refused code 24, and 18 of 40 mismatch samples at tt
+       ended on refused points (run of 23:42 UTC, before the second solve).
+     - The trim bench stays outside ``signoff/tsens.toml``; its 40 samples also take about
+       80 CPU-minutes, beyond the CI budget on two cores.
+     - ``doc/top.rst``; the trim rows on ``signoff/pending``.
+   * - The op bench, with the bias attached, holds VbB minus VbA at 0.136 V at most and
+       every op-amp output at 1.14 V at 0.952 V at most, over five corners and -40 to 125 C.
+     - ``unbuilt:case:buffer_load_current`` (0.20 V in the buffer's loop rows) and
+       ``unbuilt:case:crossing_high_output`` (no output reaches 1.00 V) are closed.
+     - ``op_buffers_apart`` and ``op_output_high_supply`` on the schematic.

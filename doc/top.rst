@@ -81,9 +81,111 @@ volts or its inputs 20 mV apart. Every top-level deck therefore carries two thin
   point they carry only ngspice's gmin, 38 pA in all, and where the unclamped deck also
   converged VOUT agreed to 10 uV.
 
+* ``.option rshunt=1e13``, 0.1 pS on every node, which settles the mux's off branches, so
+  that a dc sweep of the code or of temperature continues from point to point without
+  gmin stepping. Against operating points solved one at a time without it, VOUT agreed
+  within 2 uV over the 32 codes and 12 uV over the 34 temperatures at tt.
+
 ``javrin.top.check_signals`` refuses any point with a node of the signal plan outside a
 wide window, or with an op-amp's inputs more than 5 mV apart, so a false point fails a run.
-With the clamps, one operating point at each code and temperature converged at tt, ff, sf
-and fs, and at ss the point at -40 C was still refused. A point costs about 3 s, so the
-trim bench (33 points at 27 C and 34 over temperature) takes about 3.5 minutes a run.
-No top-level bench is in ``signoff/tsens.toml`` yet (``unbuilt:cell:tsens``).
+The trim bench solves a refused point of a sweep once more on its own from the nodeset.
+
+Benches
+-------
+
+``benches/top.py`` runs on the schematic (``netlists/tsens.spice``) until the top level is
+drawn. Every figure below comes from ``signoff run -j 8 signoff/tsens.toml`` of 2026-12-24,
+which ended at 23:42 UTC on commit 57132bb with the benches not yet committed and the trim
+bench still in the configuration. The spec check took 937 s on 8 cores, most of it the
+trim bench's 40 samples.
+
+``op`` runs the trim routine at 27 C (one point at probe code 16) and then one operating
+point at the chosen code, at -40, 27 and 125 C and at 1.14 V at -40 and 125 C. Every row of
+the signal plan is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Window
+     - Over five corners and three temperatures
+   * - supply current at 27 C
+     - 60 uA
+     - 34.3 (ss) to 51.6 uA (ff), 41.7 uA at tt
+   * - VCM
+     - 0.598 to 0.602 V
+     - 0.6001 to 0.6005 V
+   * - VA, VB
+     - 0.45 to 1.00 V
+     - 0.613 to 0.902 V, 0.749 to 0.983 V
+   * - VbA, VbB, VP
+     - 0.20 to 1.00 V
+     - up to 0.902, 0.983 and 0.968 V
+   * - native gate
+     - 0.20 to 1.00 V
+     - 0.615 to 0.963 V
+   * - VOUT after trim
+     - 0.20 to 1.00 V
+     - 0.208 (sf, 125 C) to 0.977 V
+   * - largest op-amp input difference
+     - 1 mV
+     - 0.453 mV (fs, 125 C)
+   * - VbB minus VbA, across Ra and Rb
+     - 0.20 V
+     - 0.136 V (sf, 125 C)
+   * - highest op-amp output at 1.14 V
+     - 1.00 V
+     - 0.952 V (fs, -40 C)
+
+``supply`` trims at 1.2 V and reads the shift of the reading at 1.14 and 1.26 V: 1.80 to
+5.40 C over the corners, -1.03 and +3.54 C at tt, the same as the chain study's attempt 5.
+The stretch row's 1 C needs a reference that does not follow VDD.
+
+``trim`` runs the two passes of the specification from one header: the probe and the
+32 codes at 27 C, then the probe again and the 34 temperatures at the chosen code, and it
+fails the run if the two probes differ by more than 1 uV. It is not in
+``signoff/tsens.toml``, because its 40 mismatch samples take about 80 CPU-minutes, which
+the CI budget on two cores cannot hold, and because in that run 18 of the 40 samples
+ended on refused points (before the second solve of refused points was added). Its
+figures from that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - error after trim
+     - 0.174 C
+     - 1.638 C
+     - 1.423 C
+     - 14.98 C
+     - refused point at code 24
+   * - slope
+     - 4.114 mV/C
+     - 4.084 mV/C
+     - 4.132 mV/C
+     - 4.240 mV/C
+     -
+   * - step, step_min
+     - 0.486, 0.486 C
+     - 0.485, 0.484 C
+     - 0.488, 0.488 C
+     - 0.486, 0.485 C
+     -
+   * - code_ideal
+     - 18.07
+     - 22.16
+     - 8.84
+     - -24.73
+     -
+
+The chain study's attempt 5 gave 0.17, 1.64 and 1.43 C and code_ideal 18.07, 22.15 and 8.86
+at tt, ss and ff, so the transistor op-amps move the trimmed figures by less than 0.02 C.
+Over the 22 mismatch samples at tt that converged, the error after trim is 0.51 C mean and
+1.09 C at mean plus 3 sigma (the row allows 4 C), and code_ideal is 18.13 with a sigma of
+2.75 codes (2.65 in the chain study), 9.9 to 26.4 at 3 sigma. A subset of the samples is
+not the row's figure, so the rows stay listed (``signoff/pending``).

@@ -37,6 +37,7 @@ CLAMPED = ("vout", "xdut.c_fb", "xdut.c_vp", "xdut.vbref", "xdut.vba", "xdut.vbb
            *(f"xdut.c_rf_{index}" for index in range(1, 12)),
            *(f"xdut.c_rg_{index}" for index in range(1, 5)))
 CLAMP_LOW, CLAMP_HIGH = -1.0, 2.2
+RSHUNT = 1e13
 # nodes of the signal plan by their names in the top level, and the window outside which an
 # operating point is refused as one that gmin stepping made up (in V, or a fraction of VDD)
 SIGNALS = {"vcm": "vcm", "va": "va", "vb": "vb", "vba": "vba", "vbb": "vbb", "vp": "c_vp",
@@ -211,7 +212,9 @@ def deck_head(title: str, header: list[str], cells: Path, vdd: float, code: int,
     lines.append(f"Xdut {' '.join(nets[port] for port in order)} tsens")
     if load:
         lines.append(f"Cload vout 0 {load}")
-    lines += clamps()
+    # a conductance of 0.1 pS on every node settles the off branches of the mux, which
+    # otherwise sent each step of a dc sweep into gmin stepping
+    lines += [f".option rshunt={RSHUNT!r}", *clamps()]
     if nodeset:
         scale = vdd / 1.2
         lines += [f".nodeset v(xdut.{node})={value * scale:.5f}" for node, value in nodeset.items()]
@@ -253,41 +256,47 @@ def check_signals(values: dict, vdd: float, where: str = "") -> None:
                            f"which no op-amp in its loop holds, so the solver did not converge")
 
 
-def code_lines() -> list[str]:
-    """An operating point at each of the 32 codes, at the deck's temperature."""
-    lines = []
-    for code in range(CODES):
-        lines += [*set_code(code), "op", *echo_signals(f"_c{code}")]
-    return lines
+def wrdata(table: str) -> str:
+    nodes = " ".join("vout" if node == "VOUT" else f"xdut.{node}" for node in SIGNALS.values())
+    return f"wrdata {table} {nodes}"
 
 
-def temperature_lines(code: int) -> list[str]:
-    """An operating point at each temperature of GRID, at code."""
-    lines = set_code(code)
-    for index, temp in enumerate(GRID):
-        lines += [f"option temp={temp}", "op", *echo_signals(f"_t{index}")]
-    return lines
+def code_lines(table: str = "codes.txt") -> list[str]:
+    """The 32 codes at the deck's temperature, each from the code before it."""
+    return ["set wr_singlescale", "set wr_vecnames", f"dc vcode 0 {CODES - 1} 1", wrdata(table)]
 
 
-def gathered(values: dict, suffix: str, count: int, where: str = "") -> dict:
-    """Each signal over the points that echo_signals printed with suffix and an index."""
-    found = {}
-    for name in SIGNALS:
-        keys = [f"{name}_{suffix}{index}" for index in range(count)]
-        missing = [key for key in keys if key not in values]
-        if missing:
-            raise SpiceError(f"{where}: {len(missing)} of {count} points not printed, "
-                             f"first {missing[0]}")
-        found[name] = np.array([values[key] for key in keys])
-    return found
+def temperature_lines(code: int, table: str = "temps.txt") -> list[str]:
+    """GRID at code, each temperature from the one before it."""
+    return ["set wr_singlescale", "set wr_vecnames", *set_code(code),
+            f"dc temp {GRID[0]} {GRID[-1]} {GRID[1] - GRID[0]}", wrdata(table)]
 
 
-def codes_of(values: dict, where: str = "") -> dict:
-    return gathered(values, "c", CODES, where)
+def read_signals(path: Path, points) -> dict:
+    """A sweep's signals, each over points."""
+    from javrin.chain import read_table
+    names, table = read_table(path)
+    # with wr_singlescale the sweep is the first column alone
+    columns = table[:, 1:]
+    if columns.shape[1] != len(SIGNALS):
+        raise SpiceError(f"{path}: {columns.shape[1]} signals, not {len(SIGNALS)}")
+    if table.shape[0] != len(points) or not np.allclose(table[:, 0], list(points)):
+        raise SpiceError(f"{path}: swept over {table[:, 0]}, not {list(points)}")
+    return {name: columns[:, index] for index, name in enumerate(SIGNALS)}
 
 
-def temperatures_of(values: dict, where: str = "") -> dict:
-    return gathered(values, "t", len(GRID), where)
+def read_codes(path: Path) -> dict:
+    return read_signals(path, range(CODES))
+
+
+def read_temperatures(path: Path) -> dict:
+    return read_signals(path, GRID)
+
+
+def clear(folder: Path, *names: str) -> None:
+    # wrdata appends, so the tables of an earlier run in the folder must go
+    for name in names:
+        (Path(folder) / name).unlink(missing_ok=True)
 
 
 def check_sweep(sweep: dict, vdd: float, where: str) -> None:
@@ -305,13 +314,14 @@ def design_code_sweep(cells: Path, c0: float, folder: Path) -> tuple:
     found, at_27 = [], []
     for code in (below, above):
         run_folder = Path(folder) / f"code{code}"
+        clear(run_folder, "temps.txt")
         lines = deck_head("sensor over temperature", corner_lines("tt"), cells, 1.2, code, 27,
                           nodeset)
         lines += [".control", "op", *echo_signals(), *temperature_lines(code), ".endc", ".end"]
         result = simulate("\n".join(lines) + "\n", run_folder)
         check_signals(result.values, 1.2, str(result.folder))
         at_27.append(result.values["vout"])
-        signals = temperatures_of(result.values, str(result.folder))
+        signals = read_temperatures(result.folder / "temps.txt")
         check_sweep(signals, 1.2, str(result.folder))
         found.append(signals["vout"])
     return np.array(GRID, dtype=float), found[0], found[1], tuple(at_27)

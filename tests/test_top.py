@@ -45,13 +45,33 @@ def test_a_missing_signal_is_refused():
         top.check_signals(values, 1.2, "missing")
 
 
-def test_points_gathered_in_order_and_a_missing_one_fails():
-    values = {f"{name}_c{code}": code + 0.5 for name in top.SIGNALS for code in range(top.CODES)}
-    sweep = top.codes_of(values)
+def table(path, points, columns=len(top.SIGNALS)):
+    header = "v-sweep " + " ".join(f"n{index}" for index in range(columns))
+    rows = [" ".join(str(value) for value in [point] + [point + 0.5] * columns) for point in points]
+    path.write_text("\n".join([header] + rows) + "\n")
+    return path
+
+
+def test_a_code_sweep_reads_in_order(tmp_path):
+    sweep = top.read_codes(table(tmp_path / "codes.txt", range(top.CODES)))
     assert list(sweep["vout"]) == [code + 0.5 for code in range(top.CODES)]
-    del values["vout_c31"]
-    with pytest.raises(top.SpiceError, match="vout_c31"):
-        top.codes_of(values)
+
+
+@pytest.mark.parametrize("points, columns", [(range(31), len(top.SIGNALS)),
+                                             (range(1, 33), len(top.SIGNALS)),
+                                             (range(top.CODES), len(top.SIGNALS) - 1)])
+def test_a_short_shifted_or_narrow_sweep_fails(tmp_path, points, columns):
+    with pytest.raises(top.SpiceError):
+        top.read_codes(table(tmp_path / "codes.txt", points, columns))
+
+
+def test_a_missing_or_garbled_sweep_fails(tmp_path):
+    with pytest.raises(top.SpiceError):
+        top.read_temperatures(tmp_path / "absent.txt")
+    garbled = tmp_path / "temps.txt"
+    garbled.write_text("temp-sweep vout\n-40 0.9 0.1\n")
+    with pytest.raises(top.SpiceError):
+        top.read_temperatures(garbled)
 
 
 def test_the_committed_nodeset_reads_and_a_garbled_one_fails(tmp_path):
