@@ -40,7 +40,7 @@ Readout
 ``python -m javrin.readout fit`` simulates the typical schematic at 1.2 V at the two codes
 round the design code c0 = 18.073, at 27 C and over -40 to 125 C in 5 C steps,
 interpolates to c0 and fits ``T = 27 + u + c2 u^2`` with ``u = (V - V27) / S``. The run of
-2026-12-24 22:55 UTC at 68e4400 wrote ``design/readout.toml``. The chain study's behavioural
+2026-12-24 23:46 UTC at c108426 wrote ``design/readout.toml``. The chain study's behavioural
 op-amps gave nearly the same constants, and the difference in V27 is the transistor
 op-amps' own offsets at tt.
 
@@ -54,7 +54,7 @@ op-amps' own offsets at tt.
      - -4.1438 mV/C
      - -4.1395 mV/C
    * - V27
-     - 0.663519 V
+     - 0.663520 V
      - 0.663948 V
    * - c2
      - 2.563e-4
