@@ -1066,7 +1066,8 @@ Found while starting the top level
    * - With the clamps, 0.1 pS on every node (``rshunt``) and a second solve of refused
        points, the op and supply benches ran at every corner, and the trim bench at tt, ss,
        ff and sf; at fs its code sweep refused code 24, and 18 of 40 mismatch samples at tt
-       ended on refused points (run of 23:42 UTC, before the second solve).
+       ended on refused points (run of 23:42 UTC, before the second solve). The second
+       solve of sample 10's point at -15 C, run by hand, ended on the same false point.
      - The trim bench stays outside ``signoff/tsens.toml``; its 40 samples also take about
        80 CPU-minutes, beyond the CI budget on two cores.
      - ``doc/top.rst``; the trim rows on ``signoff/pending``.

@@ -146,8 +146,10 @@ The stretch row's 1 C needs a reference that does not follow VDD.
 fails the run if the two probes differ by more than 1 uV. It is not in
 ``signoff/tsens.toml``, because its 40 mismatch samples take about 80 CPU-minutes, which
 the CI budget on two cores cannot hold, and because in that run 18 of the 40 samples
-ended on refused points (before the second solve of refused points was added). Its
-figures from that run:
+ended on refused points, before the second solve of refused points was added. Run again
+by hand on sample 10's header, the second solve of its point at -15 C ended on the same
+false point (fb at -2.06 V), so the second solve does not cure every sample. Its figures
+from the sign-off run:
 
 .. list-table::
    :header-rows: 1
