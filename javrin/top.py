@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from javrin import netlist, opamp, sizing, trimref
+from javrin import netlist, opamp, sizing, trim, trimref
 from javrin.spice import SpiceError, corner_lines, simulate
 from javrin.xschem import Part, write
 
@@ -26,8 +26,8 @@ FEEDBACK = "fb"
 DUMMIES = 2
 
 
-GRID = tuple(range(-40, 130, 5))
-PROBE_CODE = 16
+GRID = trim.GRID
+PROBE_CODE = trim.PROBE_CODE
 NODESET = Path("design/tsens_nodeset.spice")
 # the nodeset's operating point: typical, 27 C, 1.2 V, the code nearest the design code
 NODESET_CODE = 18
