@@ -137,9 +137,16 @@ the signal plan is met at every corner.
      - 1.00 V
      - 0.952 V (fs, -40 C)
 
-``supply`` trims at 1.2 V and reads the shift of the reading at 1.14 and 1.26 V: 1.80 to
-5.40 C over the corners, -1.03 and +3.54 C at tt, the same as the chain study's attempt 5.
-The stretch row's 1 C needs a reference that does not follow VDD.
+``supply`` trims at 1.2 V and reads the shift of the reading at 1.14 and 1.26 V at 27 C:
+1.80 to 5.40 C over the corners, -1.03 and +3.54 C at tt, the same as the chain study's
+attempt 5. The stretch row covers -40 to 125 C, and the shift grows towards one end of that
+range (125 C at tt, ff and sf, -40 C at ss and fs), so its largest value there exceeds the
+27 C figure at every corner. This was seen in a sweep of the same deck over the 34
+temperatures at the held code, run by hand on 2026-12-25 with the sign-off's corner headers
+and not in CI, in which 6 of the 340 points at 1.14 and 1.26 V ended on refused false
+points and were left out. In that sweep the error after trim also exceeds the 1.5 C of
+trim_error_tight at 1.14 and 1.26 V at every corner. The supply_shift row's 1 C needs a
+reference that does not follow VDD.
 
 ``trim`` runs the two passes of the specification from one header: the probe and the
 32 codes at 27 C, then the probe again and the 34 temperatures at the chosen code, and it
